@@ -1,0 +1,85 @@
+Design notes
+============
+
+Each entry is a design failure met on the way, with its cause and its fix. Every figure names the bench and corner that gave it, and all of them come from the schematic unless an entry says otherwise.
+
+Bitcell and pair
+----------------
+
+The cell uses pulldowns of 0.55 um, access devices and pullups of 0.42 um and a link of 1.8 um, all at L = 0.15 um. The cell ratio is 1.31, and the link is about 3.3 times as wide as a pulldown, which gives an effective dependable ratio of about 1.77 times the cell's.
+
+Butterfly lobes under-reported
+   The first rule that splits the butterfly into its two lobes took the first of several equally good split points, and so reported one lobe too small on read-disturbed curves. It now takes the split that gives the largest sum of both lobes. The read-disturbed cases in ``tests/test_butterfly.py`` cover it.
+
+Kit buffers fail at the lowest supplies
+   In the ``vmin`` bench at ss_cold, near 0.44 V, ``sky130_fd_sc_hd__buf_2`` drove WL and CTRL only to 0.19 to 0.24 V, so both modes gave the same SNM. The ``vmin`` bench feeds WLA, WLB and CTRL through 1 kOhm from DC sources instead. The ``snm`` bench keeps the buffers, which give full levels from 1.62 V up.
+
+Samples without a zero crossing
+   A first 30-sample ``vmin`` run at ss_cold, sweeping down to 0.1 V, lost 4 samples whose SNM stayed above zero, and the post script failed the run as it must. The sweep now goes down to 0.04 V. Four samples still failed, because their SNM rose again by a few millivolts one step above the first empty point, and the crossing search then gave up and reported no crossing. It now takes the last supply that still holds a margin in that case, which bounds the crossing from above by one 20 mV step.
+
+No dependable gain in the supply at which SNM reaches zero
+   The stretch aim of a 0.1 V lower zero-SNM supply in dependable mode is not met. In the sign-off run at ss_cold, 30 samples gave mean plus three sigma of 0.454 V in normal mode and 0.431 V in dependable mode, a gain of 0.023 V. Below about 0.5 V the access device works in subthreshold as a weak source follower and hardly lifts the '0' node, so the read SNM falls to the hold SNM in both modes, and the link cannot lower it further. The cell is left as it is, since the read-SNM rows and their gains hold with margin at every corner.
+
+Column periphery
+----------------
+
+StrongARM offset too large
+   A StrongARM latch with an nMOS input pair of 2/0.5 um at a common mode near VDD has about 1.4 V of overdrive and little gain ahead of the latch, so a 20 mV shift on a latch nfet moved the offset by 0.82 of it, and the ``offset`` bench gave 28 mV of sigma at tt. Longer latch nfets made it worse, because gate-source coupling from the inner nodes inverted the decision (-38 mV with no mismatch). The sense amplifier is now a voltage latch whose SO and SO_N nodes are charged from the data lines through pfet switches while SAE is low. Its 2/0.5 um latch nfets set the offset directly, and the bench gives about 5.5 mV of sigma.
+
+Offset search never ended
+   Vectors made with ``let`` vanish when each ``tran`` opens a new plot, so the bisection's bounds were lost and the loop never ended. The bounds now live in ``set`` variables, and the loop is a bounded ``repeat 9``.
+
+No write at fs_hot
+   With a 3 um write driver stack and a 2 um mux nfet, the bitline stopped at 0.28 V against two held cell pullups at fs, 1.62 V, 125 C. Stacks of 4 um and a 3 um mux nfet write in 0.45 ns there.
+
+Slow falling output
+   A 0.42/0.3 um keeper pfet in the output latch made SAE to Q 0.48 ns falling against 0.26 ns rising at tt. A 0.84/0.15 um keeper with 1.5 um set and reset stacks gives 0.39 and 0.34 ns.
+
+Control and timing
+------------------
+
+Slow precharge release
+   Timed from the PWL source, CLK to PRE_N was 0.62 ns at ss_cold, because the pin's own buffer adds 0.32 ns with the clock load of 17 latches. The PRE_N driver was widened to 1.5/3 um, the clock gate to 1.26 um and the latch clock load halved, which gives 0.30 ns from the macro pin.
+
+WEN fell before the wordline
+   The write driver let go 0.15 ns before the wordline closed at tt, because the wordline's fall runs through six gates. A chain of three long-channel inverters now holds WEN until after the wordline falls (0.5 ns at tt).
+
+Write pulse too long
+   Four stages at L = 1 um gave a 2.8 ns write pulse at ss_cold. Two stages at L = 0.7 um give 2.1 ns.
+
+WLB lag at fast corners
+   The 0.3 to 0.5 ns lag of WLB in dependable writes comes from two long-channel inverters, whose delay spreads by about 2.2 times over the corners. The ``control`` bench measured 0.22 ns at ff_cold and 0.50 ns at ss_hot. The dependable writes of the ``pattern`` bench pass at every locked corner with this lag, but a lag that follows the bitline's fall would hold the plan's window everywhere.
+
+Macro
+-----
+
+Bitline split of a volt at sense enable
+   The plan assumed 30 to 60 uA of cell current into 25 to 35 fF of bitline. The first integrated ``read`` run at tt gave a split of 1.14 V at SAE, with the bitline falling at about 3.8 V/ns, and 202 uW in the ``power`` bench, over the 200 uW limit. The cell reads well over 100 uA at 1.8 V, and the sense amplifier's inner nodes sit on the data lines before SAE. The two inverters of the sense window were removed, so SAE follows the replica of the wordline path directly. The ``read`` bench then gave 1.02 V at tt and 0.97 V at sf_hot, so the split row holds by a wide margin.
+
+Read wordline lost at ff_cold
+   To save power, the read wordline was first stopped from the first replica stage, which gave 198 uW. The WLEN pulse was then only about three gate delays wide, and in the ``pattern`` bench at ff_cold one dependable read (cycle 134, pair 2) raised no wordline at all, which gave 8 bit errors and 1 wordline error. The other four corners had none. The read wordline is stopped from the second replica stage again, which the ``control`` bench had shown to give exactly one pulse per access at ten corners with the earlier window, and again at tt, ss_cold, ff_cold and ss_hot with the final one, and the power is saved elsewhere: the write driver's two enable devices became one foot shared by both sides, since only one side conducts at a time, which halves the gate load on WEN. The ``power`` bench gives 195.8 uW at tt with both changes, which leaves little margin for the extracted slice.
+
+Sense amplifier offset after the shared foot
+   The ``offset`` bench, which holds D low with the write driver idle on the data lines, moved from -16.4 to +17.1 mV (sigma 5.6 mV) to -20.7 to +22.9 mV (sigma 7.3 mV) at tt when the foot became shared. While WEN is low, the data device that is on now hangs three junctions on its data line rather than two, so the idle driver loads DL and DLB less evenly, but no run has yet isolated the cause of the larger sigma. The row holds with 17 mV to spare, so the foot is kept for its power, and the loading is to be looked at again with the drawn slice.
+
+CTRL droop while a linked pair is written
+   With minimum final inverters in the CTRL driver, the first ``pattern`` runs showed CTRL of pairs 5 and 6 dipping to 94.6% of VDD at ss_cold and overshooting to 2.06 V at ff_cold while their cells flipped under the link gates. The final inverters are now 4 um pfets and 2 um nfets.
+
+Short wordline pulses missed by the checker
+   The first pattern checker read the waveforms on a 0.2 ns grid and so saw read wordlines peak at 1.59 to 1.80 V at ff_cold, and one at 1.67 V at tt, short of the 95% level. The deck now writes the simulator's own time points, on which every read wordline reaches its level.
+
+Measures in the control section
+   Results of ``.meas`` lines in the netlist are not vectors in a ``.control`` section that runs ``tran`` itself, so later ``let`` lines failed. The benches use ``meas`` in the control section, with the half supply taken from ``.csparam``.
+
+Run time
+   An 8-cycle slice of the pattern took 72 s at tt and 66 s at ss_cold, and the whole 146-cycle pattern 15 minutes at tt with other runs beside it. The KLU solver (``options = "klu"``) cut a ``read`` run from 108 s to 66 s, so every bench uses it. Decks keep ``tran`` steps of 0.1 to 0.2 ns, since the step is also ngspice's largest time step.
+
+Wire loads
+----------
+
+The schematics carry estimated wire loads as plain capacitors in ``spice/wires.spice``, one subcircuit for each kind of line, so that a drawn block can drop its own. The kit has no wire capacitor, and its MIM capacitor is not a model of a wire.
+
+Crossings
+---------
+
+These runs were made by hand with ``signoff sim``, outside CI, on the schematic. The pattern gave 0 errors at fs_hot and fs_cold (slow nMOS, fast pMOS, 1.62 V), the worst case for writes and for two-cell dependable writes. The read bench gave a split of 585 mV and an access of 1.28 ns at fs_hot, and 752 mV and 1.24 ns at fs_cold, so the weakest-cell corner keeps more than twice the planned 250 mV. The power bench gave 300.5 uW at ff_hot (ff, 1.98 V, 125 C), which no row bounds. The crossings sf_cold and ff_hot_low, and the block benches at the crossings, are not run yet.

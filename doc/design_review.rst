@@ -1,0 +1,102 @@
+Design review
+=============
+
+The plan was checked against the requirements alone. Each case below was worked through the plan step by step, by arithmetic or against the kit's model files, and the plan was then fixed. The last column names the test or run that covers it, and says where that test is not built yet.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Entry with PAIR high raises both wordlines over a checkerboard. The half-selected column of each bit is discharged on both bitlines by two cells of unequal data, and both cells are lost.
+     - high
+     - Entry copies each row A word to row B in normal addressing and raises PAIR and LINK together in a cycle with EN low. Two wordlines never rise over unequal rows.
+     - ``pattern`` bench (rows ``function_tt`` and ``bit_errors``), which reads all 16 pair words after entry. The model's conflict rule and the sequencer bench are not built yet.
+   * - R2
+     - A pattern that overwrote every pair word before its first dependable read could not see an entry loss.
+     - high
+     - All 16 pair words are read against row A's data after PAIR and LINK rise, before the inverse is written (146 cycles).
+     - ``pattern`` bench, and ``tests/test_pattern_check.py``, which checks the order of the copy cycles and the data that the first dependable reads expect.
+   * - R3
+     - The split budget had SAE a whole nanosecond after the wordline, so the bitlines swung almost fully at every corner and an early SAE could not fail the 100 mV row. Leakage of the 15 idle cells was said to set the split, which it does not.
+     - high
+     - The window is set at the weakest-cell corner for 250 mV, and the wordline falls at SAE. The planted slip takes SAE from the chain ahead of the wordline enable.
+     - ``read`` bench (row ``bitline_split``) at every corner. The SAE fault comes with the model and is not built yet.
+   * - R4
+     - The locked skew corner was the best read-SNM corner, because the kit's section files give section fs slow nMOS and fast pMOS, against the library's header comment.
+     - medium to high
+     - The read-SNM corner is sf_hot. Section fs at 1.62 V, hot and cold, runs as a crossing.
+     - Rows ``read_snm_normal_sf_hot`` and ``read_snm_dependable_sf_hot``; the corners ``fs_hot`` and ``fs_cold`` of the project's configuration for crossing runs.
+   * - R5
+     - A gain taken as the worst dependable figure over the worst normal figure can pass while one corner sits at 1.2.
+     - medium to high
+     - One normal and one dependable SNM row a corner, and one gain goal a corner.
+     - The five ``read_snm_gain_*`` goals.
+   * - R6
+     - A link as wide as the pulldown and a cell ratio of 2 leave the 1.25 gain of mean minus three sigma to chance.
+     - medium
+     - Normal-mode cell ratio of about 1.2 to 1.5 and a link of at least three times the pulldown's conductance.
+     - The ``read_snm_gain_*`` goals at every corner (1.39 to 2.17). The sweep of link width and cell ratio is not recorded yet.
+   * - R7
+     - A dependable write that raises WLA and WLB together gives the half-selected linked pairs only the normal ratio.
+     - medium
+     - WLB rises 0.3 to 0.5 ns after WLA in dependable writes.
+     - The predecoder's lag, measured by the ``control`` block bench, and the dependable writes of the ``pattern`` bench, which count wordline levels against the mode table. The run of a half-selected pair with and without the lag is not recorded yet.
+   * - R8
+     - The layout fault sat in a configuration that runs no LVS.
+     - medium
+     - The drawn slice gets its own configuration of kind analog, which holds the layout fault.
+     - Not built yet (drawn slice).
+   * - R9
+     - Raising LINK one copy early leaves one pair unequal, which a model without a rule for unequal linked rows still reads correctly.
+     - medium
+     - The model marks a pair column unknown when LINK is high over unequal rows, or a write raises both wordlines over them. The sequencer bench asserts the order of copy writes and mode changes.
+     - Not built yet (model and sequencer).
+   * - R10
+     - About 2,800 BSIM4 devices over 146 cycles can exceed signoff's 30-minute default.
+     - medium
+     - An 8-cycle slice is timed first, the pattern bench has ``minutes = 60``, and it saves only the nodes that its checker reads.
+     - The CI wall time in the README.
+   * - R11
+     - Doubling the access width left the normal-mode SNM above 50 mV, so that fault could not fail its row.
+     - medium
+     - The planted slip swaps the pulldown and access widths, and it targets ``read_snm_normal_sf_hot``.
+     - The bitcell fault in ``signoff/purl_pair.toml``.
+
+Second review
+-------------
+
+These cases were found by reading the plan and the specification, with nothing simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With no busy or done handshake, a controller that keeps using the macro during entry can write row A of a pair already copied, so rows A and B differ when LINK rises. If the sequencer owns the port, the write is dropped silently. A later write to a row B address overwrites a pair word, because the controller cannot tell when A[1] stops being decoded.
+     - high
+     - The sequencer's controller port gets ready and mode-active outputs, and it stalls accesses from the request until the mode has changed, on entry and on exit. Its bench issues writes throughout both.
+     - Not built yet. The rule stands in the pending list under ``sequencer``.
+   * - S2
+     - A wiring slip that leaves CTRL low, or a WLB gated without WE, passes every row, because the pattern reads correct data either way and the SNM benches drive their own pair.
+     - high
+     - The pattern checker reads every wordline and CTRL line of the macro and counts an error for each line whose level differs from the mode table in a cycle, including CTRL short of VDD in a linked cycle.
+     - ``pattern`` bench (``measure/pattern_check.py``) and the wordline and CTRL cases of ``tests/test_pattern_check.py``.
+   * - S3
+     - The sequencer launches the next address on the same edge that closes the macro's input latches, so a clock-to-output delay shorter than the latches' closing time lets the next address into the current access. The pattern bench changes inputs away from the clock edges and cannot show it.
+     - medium
+     - Measure the macro's input setup and hold at every corner, state them in the datasheet and apply them, with clock skew, as output delays in the sequencer's constraints.
+     - Not built yet. Listed in the pending list under ``sequencer-hold``.

@@ -1,0 +1,84 @@
+"""Pattern checker for the macro"""
+
+import dataclasses
+import os
+import sys
+
+from . import sequence, waveform
+
+HIGH_SHARE = 0.8
+LOW_SHARE = 0.2
+RAISED_SHARE = 0.5
+FULL_SHARE = 0.95
+
+
+@dataclasses.dataclass
+class Errors:
+    data: int = 0
+    wordline: int = 0
+    ctrl: int = 0
+    reads: int = 0
+
+    @property
+    def total(self):
+        return self.data + self.wordline + self.ctrl
+
+
+def data_errors(table, cycles, vdd):
+    """Bits of every read whose latched output is wrong or not at a rail at the sample time."""
+    errors = reads = 0
+    for index, cycle in enumerate(cycles):
+        if not cycle.read:
+            continue
+        reads += 1
+        for bit in range(sequence.BITS):
+            level = waveform.value_at(table, f"q{bit}", sequence.sample_ns(index) * 1e-9)
+            wanted = (cycle.expected >> bit) & 1
+            errors += not (level > HIGH_SHARE * vdd if wanted else level < LOW_SHARE * vdd)
+    return errors, reads
+
+
+def wordline_errors(table, cycles, vdd):
+    """Wordlines that the mode table raises and stay short of the rail, or that it leaves low and rise."""
+    errors = 0
+    for index, cycle in enumerate(cycles):
+        start = sequence.edge_ns(index) * 1e-9
+        stop = start + sequence.PERIOD_NS * 1e-9
+        raised = sequence.rows_raised(cycle)
+        for row in range(sequence.ROWS):
+            _, peak = waveform.span(table, f"xdut.wl{row}", start, stop)
+            errors += peak < FULL_SHARE * vdd if row in raised else peak > RAISED_SHARE * vdd
+    return errors
+
+
+def ctrl_errors(table, cycles, vdd):
+    """CTRL lines away from VDD in a linked cycle, or away from ground in a normal one, while CLK is high."""
+    errors = 0
+    for index, cycle in enumerate(cycles):
+        start = sequence.edge_ns(index) * 1e-9
+        stop = start + sequence.PERIOD_NS / 2 * 1e-9
+        for pair in range(sequence.PAIRS):
+            low, high = waveform.span(table, f"xdut.ctrl{pair}", start, stop)
+            errors += low < FULL_SHARE * vdd if cycle.link else high > (1 - FULL_SHARE) * vdd
+    return errors
+
+
+def check(table, cycles, vdd):
+    data, reads = data_errors(table, cycles, vdd)
+    return Errors(data, wordline_errors(table, cycles, vdd), ctrl_errors(table, cycles, vdd), reads)
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    path = os.path.join(folder, "pattern.txt")
+    print(f"pattern: checking {path}", file=sys.stderr)
+    errors = check(waveform.read_table(path), sequence.pattern(), waveform.supply())
+    print(f"reads = {errors.reads}")
+    print(f"data_errors = {errors.data}")
+    print(f"wordline_errors = {errors.wordline}")
+    print(f"ctrl_errors = {errors.ctrl}")
+    print(f"errors = {errors.total}")
+
+
+if __name__ == "__main__":
+    main()

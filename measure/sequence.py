@@ -1,0 +1,139 @@
+"""Cycle sequences of the macro"""
+
+import dataclasses
+
+PERIOD_NS = 20.0
+FIRST_EDGE_NS = 30.0
+INPUT_LEAD_NS = 8.0
+SAMPLE_DELAY_NS = 15.0
+PAIRS = 8
+BITS = 8
+COLUMNS = 16
+ROWS = 16
+WORD_MASK = (1 << BITS) - 1
+
+
+@dataclasses.dataclass(frozen=True)
+class Cycle:
+    enable: bool
+    write: bool = False
+    address: int = 0
+    data: int = 0
+    pair: bool = False
+    link: bool = False
+    expected: int = None
+
+    @property
+    def read(self):
+        return self.enable and not self.write
+
+
+def decode(address):
+    """Pair, row in the pair and column in the bit of a five-bit address."""
+    if not 0 <= address < 32:
+        raise ValueError(f"address {address} is outside 0 to 31")
+    return address >> 2, (address >> 1) & 1, address & 1
+
+
+def rows_raised(cycle):
+    """Rows whose wordline the mode table raises in this cycle."""
+    if not cycle.enable:
+        return set()
+    pair, row_in_pair, _ = decode(cycle.address)
+    if not cycle.pair:
+        return {2 * pair + row_in_pair}
+    return {2 * pair, 2 * pair + 1} if cycle.write else {2 * pair}
+
+
+class Memory:
+    """Bit-level behaviour of the array, used to predict every read."""
+
+    def __init__(self):
+        self.cells = [[None] * COLUMNS for _ in range(ROWS)]
+
+    def apply(self, cycle):
+        if not cycle.enable:
+            return cycle
+        if not 0 <= cycle.data <= WORD_MASK:
+            raise ValueError(f"data {cycle.data} is not an 8-bit word")
+        _, _, column = decode(cycle.address)
+        rows = sorted(rows_raised(cycle))
+        if cycle.write:
+            for row in rows:
+                for bit in range(BITS):
+                    self.cells[row][2 * bit + column] = (cycle.data >> bit) & 1
+            return cycle
+        values = [self.cells[rows[0]][2 * bit + column] for bit in range(BITS)]
+        if None in values:
+            raise ValueError(f"a read of address {cycle.address} reaches a cell never written")
+        word = sum(value << bit for bit, value in enumerate(values))
+        return dataclasses.replace(cycle, expected=word)
+
+
+def predicted(cycles):
+    memory = Memory()
+    return [memory.apply(cycle) for cycle in cycles]
+
+
+def checkerboard(address):
+    pair, row_in_pair, column = decode(address)
+    return WORD_MASK if (row_in_pair + column) % 2 else 0
+
+
+def pattern():
+    """Checkerboard in normal mode, entry by copying, then both directions in dependable mode."""
+    cycles = [Cycle(enable=False)]
+
+    # write and read the checkerboard
+    cycles += [Cycle(True, True, address, checkerboard(address)) for address in range(32)]
+    cycles += [Cycle(True, False, address) for address in range(32)]
+
+    # copy each row A word to row B
+    for pair in range(PAIRS):
+        for column in range(2):
+            source = pair << 2 | column
+            cycles.append(Cycle(True, False, source))
+            cycles.append(Cycle(True, True, source | 2, checkerboard(source)))
+
+    # raise PAIR and LINK with EN low
+    cycles.append(Cycle(False, pair=True, link=True))
+
+    # read the pair words, write the inverse, read again
+    words = [pair << 2 | column for pair in range(PAIRS) for column in range(2)]
+    cycles += [Cycle(True, False, address, pair=True, link=True) for address in words]
+    cycles += [Cycle(True, True, address, WORD_MASK ^ checkerboard(address), True, True) for address in words]
+    cycles += [Cycle(True, False, address, pair=True, link=True) for address in words]
+    return predicted(cycles)
+
+
+def read_sequence():
+    """A column of opposite data around one cell, then reads that toggle Q."""
+    target, other = 0b00000, 0b11100
+    cycles = [Cycle(enable=False)]
+    for pair in range(PAIRS):
+        for row_in_pair in range(2):
+            address = pair << 2 | row_in_pair << 1
+            cycles.append(Cycle(True, True, address, WORD_MASK if address == target else 0))
+    cycles += [Cycle(True, False, address) for address in (target, other, target, other)]
+    return predicted(cycles)
+
+
+def power_sequence():
+    """Alternating writes and reads of changing words."""
+    cycles = [Cycle(enable=False)]
+    for step in range(5):
+        address = (7 * step + 3) % 32
+        cycles.append(Cycle(True, True, address, 0x55 if step % 2 else 0xAA))
+        cycles.append(Cycle(True, False, address))
+    return predicted(cycles)
+
+
+SEQUENCES = {"pattern": pattern, "read": read_sequence, "power": power_sequence}
+
+
+def edge_ns(index):
+    return FIRST_EDGE_NS + index * PERIOD_NS
+
+
+def sample_ns(index):
+    return edge_ns(index) + SAMPLE_DELAY_NS
