@@ -68,11 +68,14 @@ CTRL droop while a linked pair is written
 Short wordline pulses missed by the checker
    The first pattern checker read the waveforms on a 0.2 ns grid and so saw read wordlines peak at 1.59 to 1.80 V at ff_cold, and one at 1.67 V at tt, short of the 95% level. The deck now writes the simulator's own time points, on which every read wordline reaches its level.
 
+Clock edges after 1 us without their rise time
+   The stimulus writer printed PWL times with four significant digits, so past 1000 ns every 0.1 ns edge rounded onto its own start, and ngspice warned 673 times in each ``pattern`` run of non-increasing PWL times (the pins then switched as steps into the kit buffers). The writer now prints times with fixed decimals, and a test checks that every pin's times rise strictly and that the last clock edge keeps its 0.1 ns rise. The ``pattern`` bench at tt gave 0 errors again with the edges restored (``signoff sim`` by hand, schematic); the other corners ran in the next CI run.
+
 Measures in the control section
    Results of ``.meas`` lines in the netlist are not vectors in a ``.control`` section that runs ``tran`` itself, so later ``let`` lines failed. The benches use ``meas`` in the control section, with the half supply taken from ``.csparam``.
 
 Run time
-   An 8-cycle slice of the pattern took 72 s at tt and 66 s at ss_cold, and the whole 146-cycle pattern 15 minutes at tt with other runs beside it. The KLU solver (``options = "klu"``) cut a ``read`` run from 108 s to 66 s, so every bench uses it. Decks keep ``tran`` steps of 0.1 to 0.2 ns, since the step is also ngspice's largest time step.
+   An 8-cycle slice of the pattern took 72 s at tt and 66 s at ss_cold, and the whole 146-cycle pattern 15 minutes at tt with other runs beside it. The KLU solver (``options = "klu"``) cut a ``read`` run from 108 s to 66 s, so every bench uses it. Decks keep ``tran`` steps of 0.1 to 0.2 ns, since the step is also ngspice's largest time step. On a slower machine the same 8-cycle slice took 256 s at tt, of which ngspice spent 183 s expanding the subcircuits and parameters of the kit's models, and the whole pattern took 23 minutes at tt alone and 28 to 43 minutes in a CI run, ff_cold the longest. A largest step of 1 ns rather than 0.2 ns saved only 5% of that slice (241 s), since the step is mostly held by the truncation error, so the decks keep 0.2 ns.
 
 Wire loads
 ----------

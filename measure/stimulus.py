@@ -36,7 +36,8 @@ def waveforms(cycles):
 def spice(points, title):
     lines = [f"* {title} stimuli, written by measure/stimulus.py from measure/sequence.py"]
     for name, corners in points.items():
-        values = " ".join(f"{time:.4g}n {'{vdd}' if level else '0'}" for time, level in corners)
+        # fixed decimals: a 0.1 ns edge after 1 us must not round onto its own start
+        values = " ".join(f"{time:.3f}n {'{vdd}' if level else '0'}" for time, level in corners)
         lines.append(f"v{name.lower()}_source {name.lower()}_source 0 pwl({values})")
     return "\n".join(lines) + "\n"
 

@@ -56,7 +56,7 @@ Every pattern run also compares every wordline and CTRL line with the mode table
 
 Runs by hand at the crossings fs_hot and fs_cold (slow nMOS, fast pMOS, 1.62 V) gave 0 pattern errors and splits of 585 and 752 mV, on the schematic (see `doc/design_notes.rst`).
 
-The whole of `.ci/run` took 26 to 27 minutes on 8 cores in two runs on fresh clones, of which the specification's benches took 26 minutes, led by the five pattern runs of 15 to 26 minutes each (ff_cold is the longest).
+The whole of `.ci/run` took 26 to 27 minutes on 8 cores in two runs on fresh clones, of which the specification's benches took 26 minutes, led by the five pattern runs of 15 to 26 minutes each (ff_cold is the longest). On a slower 8-core machine a later run on a fresh clone took 43 minutes, of which the benches took 2558 s, led by the pattern runs of 28 to 43 minutes (ff_cold again the longest, against the bench's limit of 60 minutes).
 
 ![Butterflies of one cell at tt, from the snm bench](doc/figures/butterfly_tt.png)
 
