@@ -7,9 +7,9 @@ CELLS := bitcell7t precharge colmux_leg write_driver sense_amp output_latch \
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 STIMULI := build/benches/pattern_stim.spice build/benches/read_stim.spice build/benches/power_stim.spice
 
-.PHONY: all netlists stimuli test check demo plots clean
+.PHONY: all netlists stimuli slice layout test check demo plots sweep-cell half-select clean
 
-all: netlists stimuli
+all: netlists stimuli slice
 
 netlists: $(NETLISTS)
 
@@ -21,6 +21,35 @@ build/xschem/%.spice: xschem/%.sch
 
 stimuli: $(STIMULI)
 
+# the slice's schematic in one file, and the leaves that its bench adds
+SLICE_LEAVES := bitcell7t precharge colmux_leg write_driver sense_amp
+SLICE_LEVELS := spice/pair.spice spice/column.spice spice/column_slice.spice
+UNCOMMENT := sed -n -e 's/^\*\*\.subckt /.subckt /p' -e 's/^\*\*\.ends/.ends/p' -e '/^[xXmM+]/p'
+
+slice: build/slice/column_slice.spice build/slice/bench_leaves.spice build/benches/slice_stim.spice
+
+build/slice/column_slice.spice: $(SLICE_LEAVES:%=build/xschem/%.spice) $(SLICE_LEVELS)
+	@mkdir -p $(@D)
+	@{ echo "* column_slice schematic, gathered by make from the leaf netlists and spice/"; \
+	  for leaf in $(filter build/xschem/%,$^); do $(UNCOMMENT) $$leaf; done; \
+	  cat $(SLICE_LEVELS); } > $@
+
+build/slice/bench_leaves.spice: build/xschem/output_latch.spice
+	@mkdir -p $(@D)
+	@{ echo "* leaves of the slice bench, gathered by make"; $(UNCOMMENT) $<; } > $@
+
+build/benches/slice_stim.spice: measure/slice_sequence.py
+	@mkdir -p $(@D)
+	$(PYTHON) -m measure.slice_sequence $@
+
+# draw the slice
+layout: build/layout/column_slice.gds
+
+build/layout/column_slice.gds: layout/column_slice.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< < /dev/null
+	@test -s $@ || { echo "$@: magic wrote no layout"; exit 1; }
+
 build/benches/%_stim.spice: measure/stimulus.py measure/sequence.py
 	@mkdir -p $(@D)
 	$(PYTHON) -m measure.stimulus $* $@
@@ -28,11 +57,26 @@ build/benches/%_stim.spice: measure/stimulus.py measure/sequence.py
 test: all
 	$(PYTHON) -m pytest -q tests
 
+# sign off every configuration, failing at the end if any failed
 check: test
-	signoff run signoff/purl_pair.toml
+	@status=0; \
+	for config in signoff/column_slice.toml signoff/purl_pair.toml; do \
+	  signoff run $$config || status=1; \
+	done; \
+	exit $$status
 
 demo: all
 	signoff sim signoff/purl_pair.toml pattern --corner tt
+
+# review runs outside CI: cell ratio and link width against read margin, and a half-selected
+# linked pair during dependable writes
+sweep-cell: netlists
+	$(PYTHON) -m measure.cell_sweep
+
+half-select: netlists
+	for corner in ss_cold sf_hot ff_cold; do \
+	  signoff sim signoff/purl_pair.toml half_select --corner $$corner || exit 1; \
+	done
 
 # draw the datasheet curves from the last signoff run
 RUNS := build/signoff/purl_pair/spec
