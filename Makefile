@@ -7,7 +7,7 @@ CELLS := bitcell7t precharge colmux_leg write_driver sense_amp output_latch \
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 STIMULI := build/benches/pattern_stim.spice build/benches/read_stim.spice build/benches/power_stim.spice
 
-.PHONY: all netlists stimuli slice layout test check demo plots sweep-cell half-select clean
+.PHONY: all netlists stimuli slice layout test check demo plots sweep-cell half-select crossings clean
 
 all: netlists stimuli slice
 
@@ -50,6 +50,10 @@ build/layout/column_slice.gds: layout/column_slice.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< < /dev/null
 	@test -s $@ || { echo "$@: magic wrote no layout"; exit 1; }
 
+# picture the slice layout
+layout-png: build/layout/column_slice.gds
+	$(PYTHON_EXE) layout/png.py $< doc/figures/column_slice.png
+
 build/benches/%_stim.spice: measure/stimulus.py measure/sequence.py
 	@mkdir -p $(@D)
 	$(PYTHON) -m measure.stimulus $* $@
@@ -77,6 +81,26 @@ half-select: netlists
 	for corner in ss_cold sf_hot ff_cold; do \
 	  signoff sim signoff/purl_pair.toml half_select --corner $$corner || exit 1; \
 	done
+
+# each block's shortest bench once at the crossings, outside CI; a failed run is kept in the record
+CROSSINGS := fs_hot fs_cold ff_hot_low ff_hot sf_cold
+CROSSING_BENCHES := snm cell_write offset periphery control half_select read power
+
+crossings: all
+	@mkdir -p build/crossings
+	@: > build/crossings/record.txt
+	@for corner in $(CROSSINGS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    echo "crossings: $$bench at $$corner"; \
+	    signoff sim signoff/purl_pair.toml $$bench --corner $$corner --samples 0 > build/crossings/$$bench.$$corner.log 2>&1 \
+	      && head -1 build/crossings/$$bench.$$corner.log >> build/crossings/record.txt \
+	      || echo "$$bench $$corner: failed, see build/crossings/$$bench.$$corner.log" >> build/crossings/record.txt; \
+	  done; \
+	  signoff sim signoff/column_slice.toml slice --corner $$corner > build/crossings/slice.$$corner.log 2>&1 \
+	    && head -1 build/crossings/slice.$$corner.log >> build/crossings/record.txt \
+	    || echo "slice $$corner: failed, see build/crossings/slice.$$corner.log" >> build/crossings/record.txt; \
+	done
+	@cat build/crossings/record.txt
 
 # draw the datasheet curves from the last signoff run
 RUNS := build/signoff/purl_pair/spec

@@ -64,7 +64,10 @@ let bump_together_mv = 1000 * max(together_a, together_b)
 print bump_lag_mv bump_short_mv bump_together_mv
 
 * step the supply down by 20 mV to 0.2 V, keeping the lowest supply before each pair's first flip
-repeat 72
+repeat 90
+  if $voltsv < 0.19
+    break
+  end
   alterparam supply = $voltsv
   reset
   tran 5p 6n
