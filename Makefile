@@ -9,7 +9,7 @@ STIMULI := build/benches/pattern_stim.spice build/benches/read_stim.spice build/
 
 .PHONY: all netlists stimuli slice layout test check demo plots sweep-cell half-select crossings clean
 
-all: netlists stimuli slice
+all: netlists stimuli slice layout
 
 netlists: $(NETLISTS)
 
@@ -53,6 +53,7 @@ build/layout/column_slice.gds: layout/column_slice.tcl
 # picture the slice layout
 layout-png: build/layout/column_slice.gds
 	$(PYTHON_EXE) layout/png.py $< doc/figures/column_slice.png
+	$(PYTHON_EXE) layout/png.py $< doc/figures/column_slice_detail.png detail
 
 build/benches/%_stim.spice: measure/stimulus.py measure/sequence.py
 	@mkdir -p $(@D)

@@ -1,0 +1,646 @@
+# Column slice layout
+
+drc off
+
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# Cell pitch
+# The 1.8 um link devices, side by side under the shared CTRL gate, set the width.
+set cell_width 4.6
+set cell_height 3.75                    ;# the well, 0.34 clear of the link strips, and the link contacts
+set pair_height [expr {2 * $cell_height}]
+set array_pairs 8
+set array_height [expr {$array_pairs * $pair_height}]
+
+# Vertical metal2 tracks of the array
+set array_bl_x 1.165
+set array_blb_x [expr {$cell_width - $array_bl_x}]
+set array_vdd_x 2.8
+set array_vss_x 2.3
+
+# Paint a rectangle and its mirror image about the cell's vertical centre line
+proc cell_both {layer x1 y1 x2 y2} {
+    global cell_width
+    rect $layer $x1 $y1 $x2 $y2
+    rect $layer [expr {$cell_width - $x2}] $y1 [expr {$cell_width - $x1}] $y2
+}
+
+# Draw one 7T cell: the 6T core and its halves of the pair's two link devices
+# Cell A sits at the bottom of a pair as drawn, and cell B is this cell turned by
+# 180 degrees. Every shape stays inside the cell frame, so that the turned copy
+# lands exactly in place.
+proc cell_draw {} {
+    global cell_width cell_height
+    load bitcell7t
+
+    # draw the half rail of VSS shared with the cell below, and the VDD rail
+    rect metal1 0 0 $cell_width 0.26          ;# 0.52 once shared, room for a via1 with its overlap
+    rect metal1 0 2.75 $cell_width 3.07
+
+    # draw the nfet strip: 0.42 under the access gates, 0.55 under the pull-downs
+    rect ndiffusion 1.02 0.96 3.58 1.38
+    rect ndiffusion 1.68 0.96 2.92 1.51       ;# steps out 0.27 before each pull-down gate
+
+    # draw the pfet strip with its n-tap in one well
+    rect nwell 0.59 1.9 3.33 3.05             ;# 0.34 from every n-diffusion
+    rect pdiffusion 1.45 2.45 3.15 2.87       ;# 0.235 above the upper poly contact (licon.9)
+    rect nsubstratendiff 0.77 2.45 1.18 2.87  ;# 0.12 around its contact across x
+
+    # draw the p-tap at the VSS rail, clear of the wordline
+    rect psubstratepdiff 3.4 0 3.81 0.41
+
+    # draw this cell's halves of the link devices, Q on the left and QB on the right
+    # The gate lies on the top edge and is drawn with the pair.
+    cell_both ndiffusion 0.225 3.39 2.025 $cell_height
+
+    # run the wordline on poly below the strip, with its contact pad at the left
+    rect polysilicon 0.15 0.47 3.295 0.62     ;# 0.21 below the inverter gates' endcaps
+    rect polysilicon 0.15 0.38 0.42 0.71
+    cell_both polysilicon 1.305 0.47 1.455 1.51
+
+    # draw the inverter gates across both strips, each with a pad for its cross-coupling contact
+    cell_both polysilicon 1.95 0.83 2.1 3.0   ;# 0.27 from Q and QB, so their li clears the pads
+    rect polysilicon 2.44 1.62 2.71 1.95
+    rect polysilicon 1.89 1.96 2.16 2.29
+
+    # wire the wordline contact to its metal1 pad
+    rect locali 0.12 0.46 0.75 0.63
+    rect metal1 0.44 0.4 0.73 0.69
+
+    # wire the bitline contacts up to metal2
+    cell_both locali 1.08 1.005 1.25 1.62
+    cell_both metal1 1.005 1.39 1.325 1.99
+    cell_both metal2 1.005 0 1.325 $cell_height
+
+    # wire Q and QB from the nfet strip through the pfet strip to the link strips
+    cell_both locali 1.51 1.005 1.68 3.62
+    cell_both locali 0.205 3.45 1.895 3.62
+
+    # cross-couple Q to GQB and QB to GQ in the gap between the strips
+    rect locali 1.51 1.7 2.74 1.87
+    rect locali 1.86 2.04 3.09 2.21
+
+    # wire the sources and the taps to the rails
+    rect locali 2.215 0 2.385 1.4
+    rect locali 2.215 2.495 2.385 3.0
+    rect locali 0.89 2.495 1.06 3.0
+    rect locali 2.215 0.06 4.1 0.29           ;# one mcon at the tap: two beside the shared edge would be 0.12 apart
+
+    # cut the diffusion contacts
+    foreach x {1.08 1.51 2.92 3.35} {
+        rect ndiffc $x 1.085 [expr {$x + 0.17}] 1.255
+    }
+    rect ndiffc 2.215 1.15 2.385 1.32
+    foreach x {1.51 2.215 2.92} {
+        rect pdiffc $x 2.575 [expr {$x + 0.17}] 2.745
+    }
+    foreach x {0.285 0.625 0.965 1.305 1.645} {
+        cell_both ndiffc $x 3.45 [expr {$x + 0.17}] 3.62
+    }
+    rect nsubstratencontact 0.89 2.575 1.06 2.745
+    rect psubstratepcontact 3.52 0.12 3.69 0.29
+
+    # cut the poly contacts
+    rect pc 0.2 0.46 0.37 0.63
+    rect pc 2.49 1.7 2.66 1.87
+    rect pc 1.94 2.04 2.11 2.21
+
+    # cut the li and metal1 vias
+    rect viali 0.5 0.46 0.67 0.63
+    cell_both viali 1.08 1.45 1.25 1.62
+    rect viali 2.215 2.83 2.385 3.0
+    rect viali 0.89 2.83 1.06 3.0
+    rect viali 3.85 0.06 4.02 0.23
+    cell_both via1 1.035 1.7 1.295 1.96
+}
+
+# Draw a linked pair: cell A, and above it cell B turned by 180 degrees
+# B's bitlines land swapped, and the two link devices meet under one CTRL gate on
+# the boundary: A's Q to B's QB on the BL side, B's Q to A's QB on the BLB side.
+proc cell_pair {} {
+    global cell_width cell_height pair_height
+    load bitcell_pair
+    box values 0 0 0 0
+    getcell bitcell7t child 0 0 parent 0 0
+    getcell bitcell7t 180 child 0 0 parent ${cell_width}um ${pair_height}um
+
+    # draw the CTRL gate across both link devices (0.13 endcaps) with its contact in the gap
+    set gate [expr {$cell_height - 0.075}]
+    rect polysilicon 0.095 $gate 4.505 [expr {$gate + 0.15}]
+    rect polysilicon 2.165 [expr {$cell_height - 0.165}] 2.435 [expr {$cell_height + 0.165}]
+    rect locali 2.215 3.28 2.385 [expr {$cell_height + 0.165}]
+    rect metal1 2.1 3.22 2.5 3.51
+    rect pc 2.215 [expr {$cell_height - 0.085}] 2.385 [expr {$cell_height + 0.085}]
+    rect viali 2.215 3.28 2.385 3.45
+}
+
+# Stack the pairs, close the outer VSS rails and strap the supplies on metal2
+# Magic searches the kit's libraries for a cell before it makes one, and the SRAM
+# macros there already hold a bitcell_array, so the array takes another name.
+proc cell_array {} {
+    global cell_width cell_height pair_height array_pairs array_height array_vdd_x array_vss_x
+    load column_array
+    for {set pair 0} {$pair < $array_pairs} {incr pair} {
+        set y [expr {$pair * $pair_height}]
+        getcell bitcell_pair child 0 0 parent 0 ${y}um
+    }
+
+    # complete the half rails at the array's ends
+    rect metal1 0 -0.26 $cell_width 0
+    rect metal1 0 $array_height $cell_width [expr {$array_height + 0.26}]
+
+    # strap VSS over every shared rail and VDD over every cell's rail
+    rect metal2 [expr {$array_vss_x - 0.2}] -0.26 [expr {$array_vss_x + 0.2}] [expr {$array_height + 0.26}]
+    rect metal2 [expr {$array_vdd_x - 0.15}] -0.26 [expr {$array_vdd_x + 0.15}] [expr {$array_height + 0.26}]
+    for {set pair 0} {$pair <= $array_pairs} {incr pair} {
+        set y [expr {$pair * $pair_height}]
+        rect via1 [expr {$array_vss_x - 0.13}] [expr {$y - 0.13}] [expr {$array_vss_x + 0.13}] [expr {$y + 0.13}]
+    }
+    for {set pair 0} {$pair < $array_pairs} {incr pair} {
+        foreach rail {2.91 4.59} {
+            set y [expr {$pair * $pair_height + $rail}]
+            rect via1 [expr {$array_vdd_x - 0.13}] [expr {$y - 0.13}] [expr {$array_vdd_x + 0.13}] [expr {$y + 0.13}]
+        }
+    }
+}
+
+# Paint a piece of metal in the top cell and label a port on it
+proc slice_port {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+}
+
+# Find where the periphery labels a port: its layer and its point in um
+proc slice_periphery_port {name} {
+    set previous [cellname list self]
+    load slice_periphery
+
+    # select the cell first: findlabel right after a load leaves the box where it was
+    select top cell
+    findlabel $name
+    units microns
+    lassign [lmap value [box values] {string trimright $value um}] x y
+    select area labels
+    lassign [lindex [what -list] 1 0] found layer
+    select clear
+    if {$found ne $name} {
+        error "the periphery has no label $name"
+    }
+    load $previous
+    return [list $layer $x $y]
+}
+
+# Set the slice width and the vertical metal2 tracks
+set periphery_width 6.0
+set periphery_bl_x 1.5
+set periphery_blb_x 4.5
+set periphery_dl_x 1.94
+set periphery_dlb_x 4.06
+set periphery_vss_x 0.3
+set periphery_vdd_x 5.7
+
+# Size the sense amplifier input pair, one variable per device
+set latch_width_left 2.0
+set latch_width_right 2.0
+
+# Draw a diffusion strip with vertical gates and contacted regions
+# The items alternate region and gate widths along x, starting and ending with
+# a region. Returns the x extent of every item.
+proc periphery_strip {diffusion contact x top width items} {
+    set bottom [expr {$top - $width}]
+    set left $x
+    set edges {}
+    foreach size $items {
+        lappend edges [list $left [expr {$left + $size}]]
+        set left [expr {$left + $size}]
+    }
+    rect $diffusion $x $bottom $left $top
+
+    # paint the gates with their 0.13 endcaps
+    foreach {region gate} $edges {
+        if {$gate eq ""} break
+        lassign $gate x1 x2
+        rect polysilicon $x1 [expr {$bottom - 0.13}] $x2 [expr {$top + 0.13}]
+    }
+
+    # contact each region, at both ends when it is wide
+    foreach {region gate} $edges {
+        lassign $region x1 x2
+        if {$x2 - $x1 < 0.6} {
+            set columns [list [expr {($x1 + $x2) / 2.0 - 0.085}]]
+        } else {
+            set columns [list [expr {$x1 + 0.06}] [expr {$x2 - 0.23}]]
+        }
+        set first [lindex $columns 0]
+        set last [expr {[lindex $columns end] + 0.17}]
+        rect locali $first [expr {$bottom - 0.02}] $last [expr {$top + 0.02}]
+        # inset 0.06 from the diffusion ends and the gates (licon.5c), li 0.08 past the cut (li.5)
+        foreach column $columns {
+            rect $contact $column [expr {$bottom + 0.06}] [expr {$column + 0.17}] [expr {$top - 0.06}]
+        }
+    }
+    return $edges
+}
+
+# Place a poly contact with its poly and li pads
+# The li pad takes its 0.08 overlap along x, or along y when vertical is set.
+proc periphery_poly_contact {x y {vertical 0}} {
+    rect polysilicon [expr {$x - 0.165}] [expr {$y - 0.135}] [expr {$x + 0.165}] [expr {$y + 0.135}]
+    if {$vertical} {
+        rect locali [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+    } else {
+        rect locali [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
+    }
+    rect pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+
+# Join li to metal1 over a y span, and on to metal2 when asked
+proc periphery_stack {x y1 y2 {via 0}} {
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    rect metal1 [expr {$x - 0.13}] [expr {$y1 - 0.075}] [expr {$x + 0.13}] [expr {$y2 + 0.075}]
+    rect viali [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
+    if {$via} {
+        rect metal2 [expr {$x - 0.13}] [expr {$y1 - 0.075}] [expr {$x + 0.13}] [expr {$y2 + 0.075}]
+        rect via1 [expr {$x - 0.13}] [expr {$y1 - 0.045}] [expr {$x + 0.13}] [expr {$y2 + 0.045}]
+    }
+}
+
+# Place one li to metal1 contact centred on a point
+proc periphery_mcon {x y} {
+    periphery_stack $x [expr {$y - 0.085}] [expr {$y + 0.085}]
+}
+
+# Place one metal1 to metal2 via centred on a point
+# Both pads run 0.32 along y to give the via its 0.03 end overlap.
+proc periphery_via {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# Draw a horizontal tap strip under a metal1 rail
+# The strip is 0.41 tall so that the tap overlaps its contacts by 0.12 (licon.7).
+proc periphery_tap {tap contact x1 x2 y} {
+    rect $tap $x1 [expr {$y - 0.205}] $x2 [expr {$y + 0.205}]
+    rect locali [expr {$x1 + 0.04}] [expr {$y - 0.085}] [expr {$x2 - 0.04}] [expr {$y + 0.085}]
+    rect $contact [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
+    rect viali [expr {$x1 + 0.3}] [expr {$y - 0.085}] [expr {$x2 - 0.3}] [expr {$y + 0.085}]
+}
+
+# Draw a full-width metal1 line
+proc periphery_line {y {half 0.145}} {
+    global periphery_width
+    rect metal1 0 [expr {$y - $half}] $periphery_width [expr {$y + $half}]
+}
+
+proc periphery_precharge {top} {
+    global periphery_width periphery_bl_x periphery_blb_x periphery_vdd_x
+
+    # tie the well under the VDD rail
+    set rail [expr {$top - 0.45}]
+    periphery_line $rail 0.25
+    periphery_tap nsubstratendiff nsubstratencontact 0.3 [expr {$periphery_width - 0.3}] $rail
+    periphery_via $periphery_vdd_x $rail
+
+    # draw the pull-ups (W 0.55) and the equalizer (W 0.42) on one row
+    set row [expr {$top - 1.0}]
+    set items {0.29 0.15 0.29}
+    periphery_strip pdiffusion pdiffc [expr {$periphery_bl_x - 0.145}] $row 0.55 $items
+    periphery_strip pdiffusion pdiffc [expr {$periphery_blb_x - 0.585}] $row 0.55 $items
+    periphery_strip pdiffusion pdiffc 2.635 [expr {$row - 0.13}] 0.42 $items
+
+    # take the pull-up sources up to the tap
+    foreach x {1.94 4.06} {
+        rect locali [expr {$x - 0.085}] [expr {$rail - 0.05}] [expr {$x + 0.085}] $row
+    }
+
+    # join the gates to PRE_N
+    set bar [expr {$row - 0.68}]
+    rect polysilicon 1.645 [expr {$bar - 0.2}] 4.355 $bar
+    periphery_poly_contact 3.0 [expr {$row - 1.0}]
+    periphery_mcon 3.0 [expr {$row - 1.0}]
+    periphery_line [expr {$row - 1.0}]
+
+    # strap the drains to the bitlines
+    set strap [expr {$row - 0.34}]
+    rect metal1 [expr {$periphery_bl_x - 0.115}] [expr {$strap - 0.145}] 2.895 [expr {$strap + 0.145}]
+    rect metal1 3.105 [expr {$strap - 0.145}] [expr {$periphery_blb_x + 0.115}] [expr {$strap + 0.145}]
+    foreach x [list $periphery_bl_x $periphery_blb_x] {
+        periphery_stack $x [expr {$strap - 0.085}] [expr {$strap + 0.085}] 1
+    }
+    periphery_mcon 2.78 $strap
+    periphery_mcon 3.22 $strap
+}
+
+proc periphery_colmux {top} {
+    global periphery_bl_x periphery_blb_x periphery_dl_x periphery_dlb_x
+    set items {0.29 0.15 0.29}
+    set columns [list $periphery_bl_x $periphery_dl_x $periphery_dlb_x $periphery_blb_x]
+
+    # draw the pfets (W 1) on SEL_N
+    set row [expr {$top - 0.25}]
+    periphery_strip pdiffusion pdiffc [expr {$periphery_bl_x - 0.145}] $row 1.0 $items
+    periphery_strip pdiffusion pdiffc [expr {$periphery_blb_x - 0.585}] $row 1.0 $items
+    foreach x $columns {
+        periphery_stack $x [expr {$row - 0.15}] [expr {$row - 0.85}] 1
+    }
+    set bar [expr {$row - 1.13}]
+    rect polysilicon 1.645 [expr {$bar - 0.2}] 4.355 $bar
+    periphery_poly_contact 3.0 [expr {$row - 1.45}]
+    periphery_mcon 3.0 [expr {$row - 1.45}]
+    periphery_line [expr {$row - 1.45}]
+
+    # draw the nfets (W 3) on SEL
+    set row [expr {$top - 2.25}]
+    periphery_strip ndiffusion ndiffc [expr {$periphery_bl_x - 0.145}] $row 3.0 $items
+    periphery_strip ndiffusion ndiffc [expr {$periphery_blb_x - 0.585}] $row 3.0 $items
+    foreach x $columns {
+        periphery_stack $x [expr {$row - 0.15}] [expr {$row - 2.85}] 1
+    }
+    set bar [expr {$row - 3.13}]
+    rect polysilicon 1.645 [expr {$bar - 0.2}] 4.355 $bar
+    periphery_poly_contact 3.0 [expr {$row - 3.45}]
+    periphery_mcon 3.0 [expr {$row - 3.45}]
+    periphery_line [expr {$row - 3.45}]
+}
+
+proc periphery_write_driver {top} {
+    global periphery_width periphery_dl_x periphery_dlb_x periphery_vss_x
+
+    # tie the substrate under the VSS rail
+    set rail [expr {$top - 0.7}]
+    periphery_line $rail 0.25
+    periphery_tap psubstratepdiff psubstratepcontact 0.3 [expr {$periphery_width - 0.3}] $rail
+    periphery_via $periphery_vss_x $rail
+
+    # draw the data line pull-downs (W 4) on D_N and D around the shared foot
+    set row [expr {$top - 1.35}]
+    set bottom [expr {$row - 4.0}]
+    periphery_strip ndiffusion ndiffc [expr {$periphery_dl_x - 0.145}] $row 4.0 {0.29 0.15 1.53 0.15 0.29}
+    periphery_stack $periphery_dl_x [expr {$row - 0.15}] [expr {$row - 3.2}] 1
+    periphery_stack $periphery_dlb_x [expr {$row - 0.15}] [expr {$row - 3.2}] 1
+
+    # contact D_N and D below the strip
+    set gates [expr {$bottom - 0.3}]
+    rect polysilicon 2.085 [expr {$gates + 0.1}] 2.235 $bottom
+    rect polysilicon 3.765 [expr {$gates + 0.1}] 3.915 $bottom
+    periphery_poly_contact 2.115 $gates
+    periphery_poly_contact 3.885 $gates
+
+    # draw the foot (two fingers of W 2) on WEN
+    set foot [expr {$bottom - 0.6}]
+    periphery_strip ndiffusion ndiffc 2.42 $foot 2.0 {0.29 0.15 0.28 0.15 0.29}
+    rect locali 2.915 $foot 3.085 $bottom
+    set bar [expr {$foot - 2.13}]
+    rect polysilicon 2.71 [expr {$bar - 0.2}] 3.29 $bar
+    periphery_poly_contact 3.0 [expr {$foot - 2.45}]
+    periphery_mcon 3.0 [expr {$foot - 2.45}]
+    periphery_line [expr {$foot - 2.45}]
+
+    # draw the inverter nfet (W 0.42) beside the foot
+    periphery_strip ndiffusion ndiffc 0.6 $foot 0.42 {0.29 0.15 0.29}
+
+    # return the foot and inverter sources to VSS
+    set vss [expr {$foot - 1.0}]
+    rect metal1 [expr {$periphery_vss_x - 0.13}] [expr {$vss - 0.145}] 3.55 [expr {$vss + 0.145}]
+    rect locali 0.66 [expr {$vss - 0.15}] 0.83 $foot
+    foreach x {0.745 2.565 3.435} {
+        periphery_mcon $x $vss
+    }
+    periphery_via $periphery_vss_x $vss
+
+    # run D_N from the inverter to its pull-down gate
+    rect locali 1.1 [expr {$gates - 0.085}] 2.28 [expr {$gates + 0.085}]
+
+    # run D from the inverter gate over to the DLB pull-down gate
+    set input [expr {$bottom + 0.3}]
+    periphery_poly_contact 0.965 $input
+    periphery_mcon 0.965 $input
+    rect metal1 0.835 [expr {$input - 0.145}] 4.025 [expr {$input + 0.145}]
+    rect metal1 3.745 [expr {$gates - 0.145}] 4.025 [expr {$input + 0.145}]
+    periphery_mcon 3.885 $gates
+    rect polysilicon 0.89 [expr {$input - 0.1}] 1.04 $foot
+}
+
+proc periphery_sense_amp {top} {
+    global periphery_width periphery_dl_x periphery_dlb_x periphery_vss_x periphery_vdd_x
+    global latch_width_left latch_width_right
+
+    # tie the well under the VDD rail, clear of the inverter column
+    set rail [expr {$top - 0.75}]
+    periphery_line $rail 0.25
+    periphery_tap nsubstratendiff nsubstratencontact 1.6 [expr {$periphery_width - 0.3}] $rail
+    periphery_via $periphery_vdd_x $rail
+
+    # draw the inverter pfet (W 0.84) and finish the inverter
+    set row [expr {$top - 1.35}]
+    periphery_strip pdiffusion pdiffc 0.6 $row 0.84 {0.29 0.15 0.29}
+    rect polysilicon 0.89 $row 1.04 [expr {$top + 2.5}]
+    rect locali 0.66 $row 0.83 [expr {$rail + 0.1}]
+    periphery_mcon 0.745 $rail
+    rect locali 1.1 $row 1.27 [expr {$top + 2.835}]
+
+    # draw the switches (L 0.15) and the latch pfets (L 0.3) on one strip
+    periphery_strip pdiffusion pdiffc [expr {$periphery_dl_x - 0.145}] $row 1.0 \
+        {0.29 0.15 0.28 0.3 0.37 0.3 0.28 0.15 0.29}
+    rect locali 2.915 [expr {$rail - 0.05}] 3.085 $row
+    foreach x [list $periphery_dl_x 2.375 3.625 $periphery_dlb_x] {
+        periphery_stack $x [expr {$row - 0.15}] [expr {$row - 0.85}] 1
+    }
+
+    # cross-couple the pfet gates through SO and SO_N
+    set cross [expr {$row - 1.35}]
+    rect polysilicon 3.185 [expr {$cross + 0.1}] 3.485 [expr {$row - 1.0}]
+    periphery_poly_contact 3.335 $cross
+    periphery_mcon 3.335 $cross
+    rect metal1 2.245 [expr {$cross - 0.145}] 3.465 [expr {$cross + 0.145}]
+    periphery_via 2.375 $cross
+    set cross [expr {$row - 1.85}]
+    rect polysilicon 2.515 [expr {$cross + 0.1}] 2.815 [expr {$row - 1.0}]
+    periphery_poly_contact 2.665 $cross
+    periphery_mcon 2.665 $cross
+    rect metal1 2.535 [expr {$cross - 0.145}] 3.755 [expr {$cross + 0.145}]
+    periphery_via 3.625 $cross
+
+    # join the switch gates and the tail gate to SAE
+    set bar [expr {$row - 2.25}]
+    rect polysilicon 2.085 [expr {$bar - 0.15}] 2.235 [expr {$row - 1.0}]
+    rect polysilicon 3.765 [expr {$bar - 0.15}] 3.915 [expr {$row - 1.0}]
+    rect polysilicon 2.085 [expr {$bar - 0.15}] 3.915 $bar
+    periphery_poly_contact 3.0 [expr {$row - 2.52}]
+    periphery_mcon 3.0 [expr {$row - 2.52}]
+    periphery_line [expr {$row - 2.52}]
+
+    # draw the tail (W 2) below SAE
+    set tail [expr {$row - 3.0}]
+    periphery_strip ndiffusion ndiffc 2.735 $tail 2.0 {0.29 0.15 0.29}
+    rect polysilicon 3.025 [expr {$bar - 0.15}] 3.175 $tail
+    set vss [expr {$tail - 0.4}]
+    periphery_mcon 2.88 $vss
+    rect metal1 [expr {$periphery_vss_x - 0.13}] [expr {$vss - 0.145}] 2.995 [expr {$vss + 0.145}]
+    periphery_via $periphery_vss_x $vss
+
+    # draw the latch nfets (L 0.5) side by side in one orientation, TAIL on the left
+    # The outer devices are dummies with every terminal on VSS, which give both
+    # halves of the pair the same neighbours.
+    set latch [expr {$tail - 2.8}]
+    set items {0.29 0.5 0.29}
+    periphery_strip ndiffusion ndiffc 0.315 $latch 2.0 $items
+    periphery_strip ndiffusion ndiffc 1.745 $latch $latch_width_left $items
+    periphery_strip ndiffusion ndiffc 3.175 $latch $latch_width_right $items
+    periphery_strip ndiffusion ndiffc 4.605 $latch 2.0 $items
+
+    # contact the pair's gates above the row
+    set gates [expr {$latch + 0.4}]
+    foreach x {2.285 3.715} {
+        rect polysilicon [expr {$x - 0.25}] [expr {$gates - 0.135}] [expr {$x + 0.25}] $latch
+        periphery_poly_contact $x $gates 1
+        periphery_mcon $x $gates
+    }
+    rect metal1 2.155 [expr {$gates - 0.16}] 2.505 [expr {$gates + 0.16}]
+    periphery_via 2.375 $gates
+    rect metal1 3.495 [expr {$gates - 0.16}] 3.845 [expr {$gates + 0.16}]
+    periphery_via 3.625 $gates
+
+    # bring TAIL down to both sources
+    rect locali 3.235 [expr {$tail - 2.0}] 3.405 $latch
+    set line [expr {$latch - 0.35}]
+    rect metal1 1.775 [expr {$line - 0.145}] 3.435 [expr {$line + 0.145}]
+    periphery_mcon 1.89 $line
+    periphery_mcon 3.32 $line
+
+    # cross the drains over to SO_N and SO
+    set line [expr {$latch - 0.83}]
+    rect metal1 2.565 [expr {$line - 0.145}] 3.755 [expr {$line + 0.145}]
+    periphery_mcon 2.68 $line
+    periphery_via 3.625 $line
+    rect metal2 3.495 $line 3.755 [expr {$row - 0.15}]
+    set line [expr {$latch - 1.31}]
+    rect metal1 2.245 [expr {$line - 0.145}] 4.225 [expr {$line + 0.145}]
+    periphery_mcon 4.11 $line
+    periphery_via 2.375 $line
+    rect metal2 2.245 $line 2.505 [expr {$row - 0.15}]
+
+    # tie the dummies' gates and diffusions down to the substrate tap
+    set rail [expr {$latch - 2.9}]
+    set dummy [expr {$latch - 2.3}]
+    foreach x {0.315 4.605} {
+        rect polysilicon [expr {$x + 0.29}] [expr {$dummy - 0.135}] [expr {$x + 0.79}] [expr {$latch - 2.0}]
+        rect locali [expr {$x + 0.06}] $rail [expr {$x + 0.23}] [expr {$latch - 2.0}]
+        rect locali [expr {$x + 0.85}] [expr {$dummy - 0.085}] [expr {$x + 1.02}] [expr {$latch - 2.0}]
+        rect locali [expr {$x + 0.06}] [expr {$dummy - 0.085}] [expr {$x + 1.02}] [expr {$dummy + 0.085}]
+        periphery_poly_contact [expr {$x + 0.54}] $dummy
+    }
+
+    # tie the substrate under the bottom VSS rail
+    periphery_line $rail 0.25
+    periphery_tap psubstratepdiff psubstratepcontact 0.3 [expr {$periphery_width - 0.3}] $rail
+    periphery_via $periphery_vss_x $rail
+}
+
+proc draw_periphery {} {
+    global periphery_width periphery_bl_x periphery_blb_x periphery_dl_x periphery_dlb_x
+    global periphery_vss_x periphery_vdd_x
+    set previous [cellname list self]
+    load slice_periphery
+
+    # stack the blocks down from the array edge at y = 0
+    periphery_precharge 0
+    periphery_colmux -2.2
+    periphery_write_driver -7.85
+    periphery_sense_amp -16.25
+    set bottom -26.75
+
+    # cover the pfets with the two n-wells
+    rect nwell 0 -3.7 $periphery_width -0.05
+    rect nwell 0 -18.8 $periphery_width -16.5
+
+    # run the bitlines and data lines on metal2
+    foreach x [list $periphery_bl_x $periphery_blb_x] {
+        rect metal2 [expr {$x - 0.13}] -5.0 [expr {$x + 0.13}] 0
+    }
+    foreach x [list $periphery_dl_x $periphery_dlb_x] {
+        rect metal2 [expr {$x - 0.13}] -17.7 [expr {$x + 0.13}] -2.5
+    }
+
+    # strap VSS and VDD on metal2 over the full height
+    foreach x [list $periphery_vss_x $periphery_vdd_x] {
+        rect metal2 [expr {$x - 0.2}] $bottom [expr {$x + 0.2}] 0
+    }
+
+    # label the ports on their metal
+    foreach {name layer x y} [list \
+            BL metal2 $periphery_bl_x -0.1 BLB metal2 $periphery_blb_x -0.1 \
+            DL metal2 $periphery_dl_x -8.0 DLB metal2 $periphery_dlb_x -8.0 \
+            PRE_N metal1 1.0 -2.0 SEL_N metal1 1.0 -3.9 SEL metal1 1.0 -7.9 \
+            D metal1 2.0 -12.9 WEN metal1 1.0 -16.25 SAE metal1 1.0 -20.12 \
+            SO metal2 2.375 -20.5 SO_N metal2 3.625 -20.5 \
+            VDD metal1 0.1 -0.45 VSS metal1 5.9 -8.55] {
+        box values ${x}um ${y}um ${x}um ${y}um
+        label $name c $layer
+    }
+
+    # return to the caller's cell
+    if {$previous ne "(UNNAMED)"} {
+        load $previous
+    }
+}
+
+# Draw the cells
+cell_draw
+cell_pair
+cell_array
+
+# Place the array above the periphery's top rail
+# The gap keeps the array's VSS rail and p-taps clear of the periphery's top VDD
+# rail and n-well, and holds the metal2 jogs of the bitlines.
+set slice_gap 0.5                       ;# also 0.13 from the p-taps to the periphery's n-well
+load column_slice
+box values 0 0 0 0
+getcell column_array child 0 0 parent 0 ${slice_gap}um
+
+# Label the wordlines and CTRL lines on their pads
+for {set pair 0} {$pair < $array_pairs} {incr pair} {
+    set y [expr {$slice_gap + $pair * $pair_height}]
+    set top [expr {$y + $pair_height}]
+    slice_port WL[expr {2 * $pair}] metal1 0.44 [expr {$y + 0.4}] 0.73 [expr {$y + 0.69}]
+    slice_port WL[expr {2 * $pair + 1}] metal1 \
+        [expr {$cell_width - 0.73}] [expr {$top - 0.69}] [expr {$cell_width - 0.44}] [expr {$top - 0.4}]
+    slice_port CTRL$pair metal1 2.1 [expr {$y + 3.22}] 2.5 [expr {$y + 3.51}]
+}
+
+# Draw the periphery below the array and join them
+draw_periphery
+load column_slice
+box values 0 0 0 0
+getcell slice_periphery child 0 0 parent 0 0
+
+# jog the bitlines over to the periphery's tracks on metal2
+foreach name {BL BLB} from [list $array_bl_x $array_blb_x] to [list $periphery_bl_x $periphery_blb_x] {
+    rect metal2 [expr {$from - 0.16}] 0 [expr {$from + 0.16}] $slice_gap
+    slice_port $name metal2 [expr {min($from, $to) - 0.16}] 0 [expr {max($from, $to) + 0.16}] 0.3
+}
+
+# drop the array's VDD strap onto the periphery's top VDD rail
+lassign [slice_periphery_port VDD] layer x rail
+rect via1 [expr {$array_vdd_x - 0.13}] [expr {$rail - 0.13}] [expr {$array_vdd_x + 0.13}] [expr {$rail + 0.13}]
+slice_port VDD metal2 [expr {$array_vdd_x - 0.15}] [expr {$rail - 0.16}] [expr {$array_vdd_x + 0.15}] $slice_gap
+
+# take the periphery's VSS strap up to the array's bottom VSS rail
+rect via1 [expr {$periphery_vss_x - 0.13}] [expr {$slice_gap - 0.13}] [expr {$periphery_vss_x + 0.13}] [expr {$slice_gap + 0.13}]
+slice_port VSS metal2 [expr {$periphery_vss_x - 0.2}] 0 [expr {$periphery_vss_x + 0.2}] [expr {$slice_gap + 0.16}]
+
+# label the periphery's own ports on a square of metal over each label
+foreach name {DL DLB SEL SEL_N PRE_N D WEN SAE SO SO_N} {
+    lassign [slice_periphery_port $name] layer x y
+    slice_port $name $layer [expr {$x - 0.07}] [expr {$y - 0.07}] [expr {$x + 0.07}] [expr {$y + 0.07}]
+}
+
+# Write the layout
+load column_slice
+select top cell
+gds write build/layout/column_slice.gds
+quit -noprompt
