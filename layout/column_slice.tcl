@@ -15,11 +15,11 @@ set pair_height [expr {2 * $cell_height}]
 set array_pairs 8
 set array_height [expr {$array_pairs * $pair_height}]
 
-# Vertical metal2 tracks of the array
+# Vertical tracks of the array: bitlines on metal2, supply straps on metal4
 set array_bl_x 1.165
 set array_blb_x [expr {$cell_width - $array_bl_x}]
-set array_vdd_x 2.8
-set array_vss_x 2.3
+set array_vdd_x 2.7
+set array_vss_x 1.9
 
 # Paint a rectangle and its mirror image about the cell's vertical centre line
 proc cell_both {layer x1 y1 x2 y2} {
@@ -36,9 +36,8 @@ proc cell_draw {} {
     global cell_width cell_height
     load bitcell7t
 
-    # draw the half rail of VSS shared with the cell below, and the VDD rail
-    rect metal1 0 0 $cell_width 0.26          ;# 0.52 once shared, room for a via1 with its overlap
-    rect metal1 0 2.75 $cell_width 3.07
+    # run the VDD rail from the n-tap to the strap, clear of the far bitline
+    rect metal1 0.83 2.75 2.9 3.07
 
     # draw the nfet strip: 0.42 under the access gates, 0.55 under the pull-downs
     rect ndiffusion 1.02 0.96 3.58 1.38
@@ -70,10 +69,11 @@ proc cell_draw {} {
     rect locali 0.12 0.46 0.75 0.63
     rect metal1 0.44 0.4 0.73 0.69
 
-    # wire the bitline contacts up to metal2
-    cell_both locali 1.08 1.005 1.25 1.62
-    cell_both metal1 1.005 1.39 1.325 1.99
-    cell_both metal2 1.005 0 1.325 $cell_height
+    # stack the bitline contacts up to a minimum-width metal2 bitline
+    cell_both locali 1.08 1.0 1.25 1.34
+    cell_both metal1 1.035 1.0 1.295 1.34
+    cell_both metal2 1.095 0 1.235 $cell_height
+    cell_both metal2 1.035 1.01 1.295 1.33
 
     # wire Q and QB from the nfet strip through the pfet strip to the link strips
     cell_both locali 1.51 1.005 1.68 3.62
@@ -87,7 +87,7 @@ proc cell_draw {} {
     rect locali 2.215 0 2.385 1.4
     rect locali 2.215 2.495 2.385 3.0
     rect locali 0.89 2.495 1.06 3.0
-    rect locali 2.215 0.06 4.1 0.29           ;# one mcon at the tap: two beside the shared edge would be 0.12 apart
+    rect locali 2.215 0.06 3.77 0.29
 
     # cut the diffusion contacts
     foreach x {1.08 1.51 2.92 3.35} {
@@ -110,11 +110,10 @@ proc cell_draw {} {
 
     # cut the li and metal1 vias
     rect viali 0.5 0.46 0.67 0.63
-    cell_both viali 1.08 1.45 1.25 1.62
+    cell_both viali 1.08 1.085 1.25 1.255
     rect viali 2.215 2.83 2.385 3.0
     rect viali 0.89 2.83 1.06 3.0
-    rect viali 3.85 0.06 4.02 0.23
-    cell_both via1 1.035 1.7 1.295 1.96
+    cell_both via1 1.035 1.04 1.295 1.3
 }
 
 # Draw a linked pair: cell A, and above it cell B turned by 180 degrees
@@ -137,9 +136,22 @@ proc cell_pair {} {
     rect viali 2.215 3.28 2.385 3.45
 }
 
-# Stack the pairs, close the outer VSS rails and strap the supplies on metal2
+# Stack vias from a metal1 rail up to a metal4 strap
+# The metal3 pad is sized for its minimum area.
+proc cell_stack {x y} {
+    rect metal2 [expr {$x - 0.17}] [expr {$y - 0.185}] [expr {$x + 0.17}] [expr {$y + 0.185}]
+    rect metal3 [expr {$x - 0.21}] [expr {$y - 0.31}] [expr {$x + 0.21}] [expr {$y + 0.31}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# Stack the pairs and strap the supplies on metal4 between the bitlines
 # Magic searches the kit's libraries for a cell before it makes one, and the SRAM
 # macros there already hold a bitcell_array, so the array takes another name.
+# The straps sit on metal4 and the rails stop short of the bitlines where they
+# can, because metal2 straps and full-width rails beside and under the bitlines
+# loaded each bitline with about 14 fF of wiring.
 proc cell_array {} {
     global cell_width cell_height pair_height array_pairs array_height array_vdd_x array_vss_x
     load column_array
@@ -148,22 +160,30 @@ proc cell_array {} {
         getcell bitcell_pair child 0 0 parent 0 ${y}um
     }
 
-    # complete the half rails at the array's ends
-    rect metal1 0 -0.26 $cell_width 0
-    rect metal1 0 $array_height $cell_width [expr {$array_height + 0.26}]
-
-    # strap VSS over every shared rail and VDD over every cell's rail
-    rect metal2 [expr {$array_vss_x - 0.2}] -0.26 [expr {$array_vss_x + 0.2}] [expr {$array_height + 0.26}]
-    rect metal2 [expr {$array_vdd_x - 0.15}] -0.26 [expr {$array_vdd_x + 0.15}] [expr {$array_height + 0.26}]
+    # tap VSS at each pair boundary from the shared source li
+    # One mcon serves both cells: two beside the shared edge would be 0.12 apart.
     for {set pair 0} {$pair <= $array_pairs} {incr pair} {
         set y [expr {$pair * $pair_height}]
-        rect via1 [expr {$array_vss_x - 0.13}] [expr {$y - 0.13}] [expr {$array_vss_x + 0.13}] [expr {$y + 0.13}]
+        if {$pair == 0} {
+            set y [expr {$y + 0.145}]
+        } elseif {$pair == $array_pairs} {
+            set y [expr {$y - 0.145}]
+        }
+        rect metal1 [expr {$array_vss_x - 0.2}] [expr {$y - 0.16}] 2.45 [expr {$y + 0.16}]
+        rect viali 2.215 [expr {$y - 0.085}] 2.385 [expr {$y + 0.085}]
+        cell_stack $array_vss_x $y
     }
+
+    # tap VDD on every cell's rail
     for {set pair 0} {$pair < $array_pairs} {incr pair} {
         foreach rail {2.91 4.59} {
-            set y [expr {$pair * $pair_height + $rail}]
-            rect via1 [expr {$array_vdd_x - 0.13}] [expr {$y - 0.13}] [expr {$array_vdd_x + 0.13}] [expr {$y + 0.13}]
+            cell_stack $array_vdd_x [expr {$pair * $pair_height + $rail}]
         }
+    }
+
+    # run both straps over the full height
+    foreach x [list $array_vss_x $array_vdd_x] {
+        rect metal4 [expr {$x - 0.17}] -0.3 [expr {$x + 0.17}] [expr {$array_height + 0.3}]
     }
 }
 
@@ -208,8 +228,9 @@ set latch_width_right 2.0
 
 # Draw a diffusion strip with vertical gates and contacted regions
 # The items alternate region and gate widths along x, starting and ending with
-# a region. Returns the x extent of every item.
-proc periphery_strip {diffusion contact x top width items} {
+# a region. A wide region is contacted at both ends, or at its centre alone when
+# centred is set. Returns the x extent of every item.
+proc periphery_strip {diffusion contact x top width items {centred 0}} {
     set bottom [expr {$top - $width}]
     set left $x
     set edges {}
@@ -229,7 +250,7 @@ proc periphery_strip {diffusion contact x top width items} {
     # contact each region, at both ends when it is wide
     foreach {region gate} $edges {
         lassign $region x1 x2
-        if {$x2 - $x1 < 0.6} {
+        if {$x2 - $x1 < 0.6 || $centred} {
             set columns [list [expr {($x1 + $x2) / 2.0 - 0.085}]]
         } else {
             set columns [list [expr {$x1 + 0.06}] [expr {$x2 - 0.23}]]
@@ -268,6 +289,13 @@ proc periphery_stack {x y1 y2 {via 0}} {
     }
 }
 
+# Drop one li to metal2 via stack from a contacted region, its mcon edge at y
+# Going down from the region's top edge takes a negative direction.
+proc periphery_drop {x y {direction -1}} {
+    set far [expr {$y + $direction * 0.17}]
+    periphery_stack $x $y $far 1
+}
+
 # Place one li to metal1 contact centred on a point
 proc periphery_mcon {x y} {
     periphery_stack $x [expr {$y - 0.085}] [expr {$y + 0.085}]
@@ -301,7 +329,7 @@ proc periphery_precharge {top} {
 
     # tie the well under the VDD rail
     set rail [expr {$top - 0.45}]
-    periphery_line $rail 0.25
+    periphery_line $rail 0.16
     periphery_tap nsubstratendiff nsubstratencontact 0.3 [expr {$periphery_width - 0.3}] $rail
     periphery_via $periphery_vdd_x $rail
 
@@ -324,28 +352,28 @@ proc periphery_precharge {top} {
     periphery_mcon 3.0 [expr {$row - 1.0}]
     periphery_line [expr {$row - 1.0}]
 
-    # strap the drains to the bitlines
+    # strap the drains to the bitlines on minimum-width metal2
     set strap [expr {$row - 0.34}]
-    rect metal1 [expr {$periphery_bl_x - 0.115}] [expr {$strap - 0.145}] 2.895 [expr {$strap + 0.145}]
-    rect metal1 3.105 [expr {$strap - 0.145}] [expr {$periphery_blb_x + 0.115}] [expr {$strap + 0.145}]
-    foreach x [list $periphery_bl_x $periphery_blb_x] {
+    foreach x [list $periphery_bl_x 2.78 3.22 $periphery_blb_x] {
         periphery_stack $x [expr {$strap - 0.085}] [expr {$strap + 0.085}] 1
     }
-    periphery_mcon 2.78 $strap
-    periphery_mcon 3.22 $strap
+    rect metal2 $periphery_bl_x [expr {$strap - 0.07}] 2.78 [expr {$strap + 0.07}]
+    rect metal2 3.22 [expr {$strap - 0.07}] $periphery_blb_x [expr {$strap + 0.07}]
 }
 
 proc periphery_colmux {top} {
     global periphery_bl_x periphery_blb_x periphery_dl_x periphery_dlb_x
     set items {0.29 0.15 0.29}
-    set columns [list $periphery_bl_x $periphery_dl_x $periphery_dlb_x $periphery_blb_x]
 
-    # draw the pfets (W 1) on SEL_N
+    # draw the pfets (W 1) on SEL_N, the bitline vias at the top and the data line vias at the bottom
     set row [expr {$top - 0.25}]
     periphery_strip pdiffusion pdiffc [expr {$periphery_bl_x - 0.145}] $row 1.0 $items
     periphery_strip pdiffusion pdiffc [expr {$periphery_blb_x - 0.585}] $row 1.0 $items
-    foreach x $columns {
-        periphery_stack $x [expr {$row - 0.15}] [expr {$row - 0.85}] 1
+    foreach x [list $periphery_bl_x $periphery_blb_x] {
+        periphery_drop $x [expr {$row - 0.15}]
+    }
+    foreach x [list $periphery_dl_x $periphery_dlb_x] {
+        periphery_drop $x [expr {$row - 0.85}] 1
     }
     set bar [expr {$row - 1.13}]
     rect polysilicon 1.645 [expr {$bar - 0.2}] 4.355 $bar
@@ -353,12 +381,15 @@ proc periphery_colmux {top} {
     periphery_mcon 3.0 [expr {$row - 1.45}]
     periphery_line [expr {$row - 1.45}]
 
-    # draw the nfets (W 3) on SEL
+    # draw the nfets (W 3) on SEL, with the vias placed the same way
     set row [expr {$top - 2.25}]
     periphery_strip ndiffusion ndiffc [expr {$periphery_bl_x - 0.145}] $row 3.0 $items
     periphery_strip ndiffusion ndiffc [expr {$periphery_blb_x - 0.585}] $row 3.0 $items
-    foreach x $columns {
-        periphery_stack $x [expr {$row - 0.15}] [expr {$row - 2.85}] 1
+    foreach x [list $periphery_bl_x $periphery_blb_x] {
+        periphery_drop $x [expr {$row - 0.15}]
+    }
+    foreach x [list $periphery_dl_x $periphery_dlb_x] {
+        periphery_drop $x [expr {$row - 2.85}] 1
     }
     set bar [expr {$row - 3.13}]
     rect polysilicon 1.645 [expr {$bar - 0.2}] 4.355 $bar
@@ -372,22 +403,24 @@ proc periphery_write_driver {top} {
 
     # tie the substrate under the VSS rail
     set rail [expr {$top - 0.7}]
-    periphery_line $rail 0.25
+    periphery_line $rail 0.16
     periphery_tap psubstratepdiff psubstratepcontact 0.3 [expr {$periphery_width - 0.3}] $rail
     periphery_via $periphery_vss_x $rail
 
     # draw the data line pull-downs (W 4) on D_N and D around the shared foot
     set row [expr {$top - 1.35}]
     set bottom [expr {$row - 4.0}]
-    periphery_strip ndiffusion ndiffc [expr {$periphery_dl_x - 0.145}] $row 4.0 {0.29 0.15 1.53 0.15 0.29}
-    periphery_stack $periphery_dl_x [expr {$row - 0.15}] [expr {$row - 3.2}] 1
-    periphery_stack $periphery_dlb_x [expr {$row - 0.15}] [expr {$row - 3.2}] 1
+    # The shared foot is contacted at its centre only, which keeps its li away from the data lines.
+    periphery_strip ndiffusion ndiffc [expr {$periphery_dl_x - 0.145}] $row 4.0 {0.29 0.15 1.53 0.15 0.29} 1
+    periphery_drop $periphery_dl_x [expr {$row - 0.15}]
+    periphery_drop $periphery_dlb_x [expr {$row - 0.15}]
 
-    # contact D_N and D below the strip
+    # contact D_N and D below the strip, D_N left of the DL track so that its li passes under no data line
     set gates [expr {$bottom - 0.3}]
-    rect polysilicon 2.085 [expr {$gates + 0.1}] 2.235 $bottom
+    rect polysilicon 2.085 [expr {$gates - 0.075}] 2.235 $bottom
+    rect polysilicon 1.5 [expr {$gates - 0.075}] 2.235 [expr {$gates + 0.075}]
     rect polysilicon 3.765 [expr {$gates + 0.1}] 3.915 $bottom
-    periphery_poly_contact 2.115 $gates
+    periphery_poly_contact 1.5 $gates
     periphery_poly_contact 3.885 $gates
 
     # draw the foot (two fingers of W 2) on WEN
@@ -413,7 +446,7 @@ proc periphery_write_driver {top} {
     periphery_via $periphery_vss_x $vss
 
     # run D_N from the inverter to its pull-down gate
-    rect locali 1.1 [expr {$gates - 0.085}] 2.28 [expr {$gates + 0.085}]
+    rect locali 1.1 [expr {$gates - 0.085}] 1.665 [expr {$gates + 0.085}]
 
     # run D from the inverter gate over to the DLB pull-down gate
     set input [expr {$bottom + 0.3}]
@@ -431,7 +464,7 @@ proc periphery_sense_amp {top} {
 
     # tie the well under the VDD rail, clear of the inverter column
     set rail [expr {$top - 0.75}]
-    periphery_line $rail 0.25
+    periphery_line $rail 0.16
     periphery_tap nsubstratendiff nsubstratencontact 1.6 [expr {$periphery_width - 0.3}] $rail
     periphery_via $periphery_vdd_x $rail
 
@@ -447,8 +480,11 @@ proc periphery_sense_amp {top} {
     periphery_strip pdiffusion pdiffc [expr {$periphery_dl_x - 0.145}] $row 1.0 \
         {0.29 0.15 0.28 0.3 0.37 0.3 0.28 0.15 0.29}
     rect locali 2.915 [expr {$rail - 0.05}] 3.085 $row
-    foreach x [list $periphery_dl_x 2.375 3.625 $periphery_dlb_x] {
-        periphery_stack $x [expr {$row - 0.15}] [expr {$row - 0.85}] 1
+    foreach x [list $periphery_dl_x $periphery_dlb_x] {
+        periphery_drop $x [expr {$row - 0.15}]
+    }
+    foreach x {2.375 3.625} {
+        periphery_drop $x [expr {$row - 0.85}] 1
     }
 
     # cross-couple the pfet gates through SO and SO_N
@@ -517,12 +553,12 @@ proc periphery_sense_amp {top} {
     rect metal1 2.565 [expr {$line - 0.145}] 3.755 [expr {$line + 0.145}]
     periphery_mcon 2.68 $line
     periphery_via 3.625 $line
-    rect metal2 3.495 $line 3.755 [expr {$row - 0.15}]
+    rect metal2 3.495 $line 3.755 [expr {$row - 0.7}]
     set line [expr {$latch - 1.31}]
     rect metal1 2.245 [expr {$line - 0.145}] 4.225 [expr {$line + 0.145}]
     periphery_mcon 4.11 $line
     periphery_via 2.375 $line
-    rect metal2 2.245 $line 2.505 [expr {$row - 0.15}]
+    rect metal2 2.245 $line 2.505 [expr {$row - 0.7}]
 
     # tie the dummies' gates and diffusions down to the substrate tap
     set rail [expr {$latch - 2.9}]
@@ -536,7 +572,7 @@ proc periphery_sense_amp {top} {
     }
 
     # tie the substrate under the bottom VSS rail
-    periphery_line $rail 0.25
+    periphery_line $rail 0.16
     periphery_tap psubstratepdiff psubstratepcontact 0.3 [expr {$periphery_width - 0.3}] $rail
     periphery_via $periphery_vss_x $rail
 }
@@ -558,12 +594,12 @@ proc draw_periphery {} {
     rect nwell 0 -3.7 $periphery_width -0.05
     rect nwell 0 -18.8 $periphery_width -16.5
 
-    # run the bitlines and data lines on metal2
+    # run the bitlines and data lines on minimum-width metal2, each only as far as its last via
     foreach x [list $periphery_bl_x $periphery_blb_x] {
-        rect metal2 [expr {$x - 0.13}] -5.0 [expr {$x + 0.13}] 0
+        rect metal2 [expr {$x - 0.07}] -4.7 [expr {$x + 0.07}] 0
     }
     foreach x [list $periphery_dl_x $periphery_dlb_x] {
-        rect metal2 [expr {$x - 0.13}] -17.7 [expr {$x + 0.13}] -2.5
+        rect metal2 [expr {$x - 0.07}] -17.9 [expr {$x + 0.07}] -3.2
     }
 
     # strap VSS and VDD on metal2 over the full height
@@ -595,8 +631,8 @@ cell_pair
 cell_array
 
 # Place the array above the periphery's top rail
-# The gap keeps the array's VSS rail and p-taps clear of the periphery's top VDD
-# rail and n-well, and holds the metal2 jogs of the bitlines.
+# The gap keeps the array's p-taps clear of the periphery's top VDD rail and
+# n-well, and holds the metal2 jogs of the bitlines and the metal4 jog of VSS.
 set slice_gap 0.5                       ;# also 0.13 from the p-taps to the periphery's n-well
 load column_slice
 box values 0 0 0 0
@@ -618,20 +654,25 @@ load column_slice
 box values 0 0 0 0
 getcell slice_periphery child 0 0 parent 0 0
 
-# jog the bitlines over to the periphery's tracks on metal2
+# jog the bitlines over to the periphery's tracks at the foot of the gap
 foreach name {BL BLB} from [list $array_bl_x $array_blb_x] to [list $periphery_bl_x $periphery_blb_x] {
-    rect metal2 [expr {$from - 0.16}] 0 [expr {$from + 0.16}] $slice_gap
-    slice_port $name metal2 [expr {min($from, $to) - 0.16}] 0 [expr {max($from, $to) + 0.16}] 0.3
+    rect metal2 [expr {$from - 0.07}] 0 [expr {$from + 0.07}] $slice_gap
+    slice_port $name metal2 [expr {min($from, $to) - 0.07}] 0 [expr {max($from, $to) + 0.07}] 0.14
 }
 
 # drop the array's VDD strap onto the periphery's top VDD rail
 lassign [slice_periphery_port VDD] layer x rail
-rect via1 [expr {$array_vdd_x - 0.13}] [expr {$rail - 0.13}] [expr {$array_vdd_x + 0.13}] [expr {$rail + 0.13}]
-slice_port VDD metal2 [expr {$array_vdd_x - 0.15}] [expr {$rail - 0.16}] [expr {$array_vdd_x + 0.15}] $slice_gap
+slice_port VDD metal4 [expr {$array_vdd_x - 0.17}] [expr {$rail - 0.17}] [expr {$array_vdd_x + 0.17}] $slice_gap
+cell_stack $array_vdd_x $rail
 
-# take the periphery's VSS strap up to the array's bottom VSS rail
-rect via1 [expr {$periphery_vss_x - 0.13}] [expr {$slice_gap - 0.13}] [expr {$periphery_vss_x + 0.13}] [expr {$slice_gap + 0.13}]
-slice_port VSS metal2 [expr {$periphery_vss_x - 0.2}] 0 [expr {$periphery_vss_x + 0.2}] [expr {$slice_gap + 0.16}]
+# take the periphery's VSS strap up to a metal4 jog into the array's VSS strap
+set x $periphery_vss_x
+set y [expr {$slice_gap - 0.13}]
+slice_port VSS metal2 [expr {$x - 0.2}] -0.4 [expr {$x + 0.2}] [expr {$y + 0.23}]
+rect metal3 [expr {$x - 0.21}] [expr {$y - 0.31}] [expr {$x + 0.21}] [expr {$y + 0.31}]
+rect metal4 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$array_vss_x + 0.17}] [expr {$y + 0.17}]
+rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 
 # label the periphery's own ports on a square of metal over each label
 foreach name {DL DLB SEL SEL_N PRE_N D WEN SAE SO SO_N} {
