@@ -83,25 +83,29 @@ half-select: netlists
 	  signoff sim signoff/purl_pair.toml half_select --corner $$corner || exit 1; \
 	done
 
-# each block's shortest bench once at the crossings, outside CI; a failed run is kept in the record
+# each block's shortest bench once at the crossings, outside CI (make -j5 crossings runs the
+# corners side by side); a failed run is kept in the record
 CROSSINGS := fs_hot fs_cold ff_hot_low ff_hot sf_cold
 CROSSING_BENCHES := snm cell_write offset periphery control half_select read power
+MISMATCH_BENCHES := snm offset
 
-crossings: all
-	@mkdir -p build/crossings
-	@: > build/crossings/record.txt
-	@for corner in $(CROSSINGS); do \
-	  for bench in $(CROSSING_BENCHES); do \
-	    echo "crossings: $$bench at $$corner"; \
-	    signoff sim signoff/purl_pair.toml $$bench --corner $$corner --samples 0 > build/crossings/$$bench.$$corner.log 2>&1 \
-	      && head -1 build/crossings/$$bench.$$corner.log >> build/crossings/record.txt \
-	      || echo "$$bench $$corner: failed, see build/crossings/$$bench.$$corner.log" >> build/crossings/record.txt; \
-	  done; \
-	  signoff sim signoff/column_slice.toml slice --corner $$corner > build/crossings/slice.$$corner.log 2>&1 \
-	    && head -1 build/crossings/slice.$$corner.log >> build/crossings/record.txt \
-	    || echo "slice $$corner: failed, see build/crossings/slice.$$corner.log" >> build/crossings/record.txt; \
+crossings: $(CROSSINGS:%=build/crossings/%.txt)
+	@cat $^
+
+build/crossings/%.txt: all
+	@mkdir -p $(@D)
+	@: > $@
+	@for bench in $(CROSSING_BENCHES); do \
+	  echo "crossings: $$bench at $*"; \
+	  samples=0; case " $(MISMATCH_BENCHES) " in *" $$bench "*) samples=30;; esac; \
+	  signoff sim signoff/purl_pair.toml $$bench --corner $* --samples $$samples --out $(@D)/$$bench.$* \
+	    > $(@D)/$$bench.$*.log 2>&1 \
+	    && head -1 $(@D)/$$bench.$*.log >> $@ \
+	    || echo "$$bench $*: failed, see $(@D)/$$bench.$*.log" >> $@; \
 	done
-	@cat build/crossings/record.txt
+	@signoff sim signoff/column_slice.toml slice --corner $* --out $(@D)/slice.$* > $(@D)/slice.$*.log 2>&1 \
+	  && head -1 $(@D)/slice.$*.log >> $@ \
+	  || echo "slice $*: failed, see $(@D)/slice.$*.log" >> $@
 
 # draw the datasheet curves from the last signoff run
 RUNS := build/signoff/purl_pair/spec

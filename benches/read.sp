@@ -8,23 +8,23 @@ purl-pair read access and bitline split
 
 .control
 save v(clk_pin) v(q0) v(q7) v(xdut.sae) v(xdut.wl0) v(xdut.xbit0.bl_even) v(xdut.xbit0.blb_even) v(xdut.xbit7.bl_even) v(xdut.xbit7.blb_even)
-tran 0.1n 450n
+tran 0.1n 130n
 
-* reads at 390 ns (Q falls), 410 ns (Q rises) and 430 ns (Q falls)
-meas tran access_fall0 trig v(clk_pin) val=$&half_supply td=389n rise=1 targ v(q0) val=$&half_supply td=389n fall=1
-meas tran access_rise0 trig v(clk_pin) val=$&half_supply td=409n rise=1 targ v(q0) val=$&half_supply td=409n rise=1
-meas tran access_rise7 trig v(clk_pin) val=$&half_supply td=409n rise=1 targ v(q7) val=$&half_supply td=409n rise=1
-meas tran access_fall7 trig v(clk_pin) val=$&half_supply td=429n rise=1 targ v(q7) val=$&half_supply td=429n fall=1
+* reads at 70 ns (Q falls), 90 ns (Q rises) and 110 ns (Q falls), after one at 50 ns that sets Q
+meas tran access_fall0 trig v(clk_pin) val=$&half_supply td=69n rise=1 targ v(q0) val=$&half_supply td=69n fall=1
+meas tran access_rise0 trig v(clk_pin) val=$&half_supply td=89n rise=1 targ v(q0) val=$&half_supply td=89n rise=1
+meas tran access_rise7 trig v(clk_pin) val=$&half_supply td=89n rise=1 targ v(q7) val=$&half_supply td=89n rise=1
+meas tran access_fall7 trig v(clk_pin) val=$&half_supply td=109n rise=1 targ v(q7) val=$&half_supply td=109n fall=1
 
 * bitlines of the selected column at sense enable, a stored 1 and a stored 0
-meas tran bl_one0 find v(xdut.xbit0.bl_even) when v(xdut.sae)=$&half_supply td=409n rise=1
-meas tran blb_one0 find v(xdut.xbit0.blb_even) when v(xdut.sae)=$&half_supply td=409n rise=1
-meas tran bl_zero0 find v(xdut.xbit0.bl_even) when v(xdut.sae)=$&half_supply td=429n rise=1
-meas tran blb_zero0 find v(xdut.xbit0.blb_even) when v(xdut.sae)=$&half_supply td=429n rise=1
-meas tran bl_one7 find v(xdut.xbit7.bl_even) when v(xdut.sae)=$&half_supply td=409n rise=1
-meas tran blb_one7 find v(xdut.xbit7.blb_even) when v(xdut.sae)=$&half_supply td=409n rise=1
-meas tran bl_zero7 find v(xdut.xbit7.bl_even) when v(xdut.sae)=$&half_supply td=429n rise=1
-meas tran blb_zero7 find v(xdut.xbit7.blb_even) when v(xdut.sae)=$&half_supply td=429n rise=1
+meas tran bl_one0 find v(xdut.xbit0.bl_even) when v(xdut.sae)=$&half_supply td=89n rise=1
+meas tran blb_one0 find v(xdut.xbit0.blb_even) when v(xdut.sae)=$&half_supply td=89n rise=1
+meas tran bl_zero0 find v(xdut.xbit0.bl_even) when v(xdut.sae)=$&half_supply td=109n rise=1
+meas tran blb_zero0 find v(xdut.xbit0.blb_even) when v(xdut.sae)=$&half_supply td=109n rise=1
+meas tran bl_one7 find v(xdut.xbit7.bl_even) when v(xdut.sae)=$&half_supply td=89n rise=1
+meas tran blb_one7 find v(xdut.xbit7.blb_even) when v(xdut.sae)=$&half_supply td=89n rise=1
+meas tran bl_zero7 find v(xdut.xbit7.bl_even) when v(xdut.sae)=$&half_supply td=109n rise=1
+meas tran blb_zero7 find v(xdut.xbit7.blb_even) when v(xdut.sae)=$&half_supply td=109n rise=1
 
 * take the worst of each
 let access = vector(4)

@@ -86,3 +86,103 @@ Crossings
 ---------
 
 These runs were made by hand with ``signoff sim``, outside CI, on the schematic. The pattern gave 0 errors at fs_hot and fs_cold (slow nMOS, fast pMOS, 1.62 V), the worst case for writes and for two-cell dependable writes. The read bench gave a split of 585 mV and an access of 1.28 ns at fs_hot, and 752 mV and 1.24 ns at fs_cold, so the weakest-cell corner keeps more than twice the planned 250 mV. The power bench gave 300.5 uW at ff_hot (ff, 1.98 V, 125 C), which no row bounds. The crossings sf_cold and ff_hot_low, and the block benches at the crossings, are not run yet.
+
+Drawn slice
+-----------
+
+The column slice is drawn by ``layout/column_slice.tcl`` under logic rules. A cell is 4.6 um wide and 3.75 um tall, and a linked pair 7.5 um, so the 16 cells take 4.6 by 60.5 um. The two 1.8 um link devices of a pair sit side by side on the boundary between its cells under one CTRL gate, which sets the cell width. Cell B is cell A turned by 180 degrees, so each link joins two storage nodes on the same bitline side, as the pair's schematic requires. The periphery below the array is 6.0 by 26.75 um: precharge and equalizer, mux leg, write driver, then the sense amplifier with its two latch nfets side by side in one orientation between two dummies whose terminals all sit on VSS. The slice covers 525 um\ :sup:`2`.
+
+Poly contacts missing
+   Magic accepts no layer named ``polycontact`` and paints nothing, with no error, so a gate contact painted under that name is simply absent. The script paints ``pc``, and LVS of the array and of the whole slice matches the schematic.
+
+Array cell named like a kit cell
+   Magic looks for a cell in the kit's libraries before it creates one, and the kit's SRAM macros hold a cell named ``bitcell_array``, so a new cell of that name would not start empty. The array is named ``column_array``.
+
+Bitline wiring far above the wire loads
+   The schematic's wire loads give each bitline 5 fF and each data line 2 fF, but the first drawn slice carried much more. Summed over every capacitor that touches a net in the netlist from ``signoff extract``, the wiring was 14.0 fF on BL, 15.8 fF on BLB, 4.6 fF on DL and 4.5 fF on DLB, which put the extracted slice's power well over its row. Most of it came from the 0.32 um metal2 bitlines, which ran 0.8 um or less from the array's metal2 VSS and VDD straps and crossed a full-width metal1 rail in every cell. The bitlines and data lines are now minimum-width (0.14 um) metal2. The supply straps run on metal4 between the bitlines, each VDD rail stops short of the far bitline, and VSS reaches the strap at each pair boundary through one mcon on the shared source li, so the VSS rails no longer cross the bitlines. Each bitline contact is stacked (licon, mcon and via1 on one spot), and the periphery drops one via on each contacted region rather than running metal1 and metal2 along it. The extracted wiring is now 9.6 fF on BL and BLB, 2.98 fF on DL and 2.90 fF on DLB, and the wordlines, CTRL lines and storage nodes each carry less than before. The cell and the slice keep their sizes.
+
+   The bitlines stay near twice their wire load. A bare 0.14 um metal2 line as long as the drawn bitline (65.5 um) extracts at 5.2 fF over substrate under the same rules, and the array alone, with its 16 contacts, link devices and the remaining crossings, gives 7.7 fF on BL. A much lower figure therefore needs a shorter bitline, not a different drawing of this one.
+
+Review runs
+-----------
+
+These runs are make targets outside CI, on the schematic.
+
+Cell ratio and link width (``make sweep-cell``)
+   Each point resizes the pulldowns and the link of the bitcell and runs the ``snm`` bench with 30 samples at ss_cold and sf_hot, and the ``vmin`` bench with 10 samples at ss_cold (30 in sign-off, so its figures differ a little from the sign-off run's). SNM figures are mean minus three sigma in mV, supplies mean plus three sigma in V.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Pulldown, link (um)
+        - Cell ratio
+        - Normal, dependable at ss_cold
+        - Gain at ss_cold
+        - Normal, dependable at sf_hot
+        - Gain at sf_hot
+        - Zero-SNM supply, normal and dependable
+      * - 0.55, 0.9
+        - 1.31
+        - 247, 341
+        - 1.38
+        - 109, 226
+        - 2.08
+        - 0.466, 0.460
+      * - 0.55, 1.8 (the cell)
+        - 1.31
+        - 247, 345
+        - 1.39
+        - 109, 236
+        - 2.17
+        - 0.466, 0.455
+      * - 0.55, 2.7
+        - 1.31
+        - 247, 346
+        - 1.40
+        - 109, 240
+        - 2.20
+        - 0.466, 0.456
+      * - 0.84, 0.9
+        - 2.00
+        - 339, 420
+        - 1.24
+        - 218, 311
+        - 1.43
+        - 0.440, 0.436
+      * - 0.84, 1.8
+        - 2.00
+        - 339, 427
+        - 1.26
+        - 218, 324
+        - 1.48
+        - 0.440, 0.432
+      * - 0.84, 2.7
+        - 2.00
+        - 339, 429
+        - 1.27
+        - 218, 328
+        - 1.50
+        - 0.440, 0.432
+
+   A link wider than about three pulldowns adds almost nothing, and a cell ratio of 2 takes the ss_cold gain to the edge of 1.25, as the plan expected. No point comes near the stretch aim of a 0.1 V lower zero-SNM supply: the gain stays at 3 to 11 mV, because below about 0.5 V the read SNM falls to the hold SNM in both modes.
+
+Half-selected linked pair (``make half-select``)
+   The ``half_select`` bench holds one linked pair at 1 on its BL side between floating precharged bitlines of 30 fF, raises WLA, and raises WLB 0.4 ns later, 0.22 ns later (the shortest lag that the wordline driver gives, at ff_cold) or together with it. It prints the peak of the '0' nodes at the corner's supply, then steps the supply down by 20 mV to 0.2 V. It runs at nominal devices, because signoff gives mismatch only to a bench with a row.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Peak of the '0' nodes, lag 0.4 ns, 0.22 ns, none (mV)
+        - Lowest supply without a flip
+      * - ss_cold
+        - 143, 168, 182
+        - held in all three down to 0.2 V, the end of the sweep
+      * - sf_hot
+        - 172, 230, 264
+        - held in all three down to 0.2 V, the end of the sweep
+      * - ff_cold
+        - 186, 186, 293
+        - held in all three down to 0.2 V, the end of the sweep
+
+   The lag takes about a third off the disturb at sf_hot, the read-SNM corner. At ff_cold the 0.22 ns lag gives the same peak as 0.4 ns, because the peak there comes from cell A before WLB rises, so the lag is kept as it is. At nominal devices no pair flips at any supply, so the lowest-supply figure separates nothing; the disturb peak is the figure to compare.

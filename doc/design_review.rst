@@ -44,17 +44,17 @@ First review
      - A link as wide as the pulldown and a cell ratio of 2 leave the 1.25 gain of mean minus three sigma to chance.
      - medium
      - Normal-mode cell ratio of about 1.2 to 1.5 and a link of at least three times the pulldown's conductance.
-     - The ``read_snm_gain_*`` goals at every corner (1.39 to 2.17). The sweep of link width and cell ratio is not recorded yet.
+     - The ``read_snm_gain_*`` goals at every corner (1.39 to 2.17), and the sweep of ``make sweep-cell`` in the design notes. On the schematic, widening the link from 0.9 to 2.7 um raised the ss_cold gain only from 1.38 to 1.40, while a cell ratio of 2.0 brought it down to 1.24 to 1.27, so the cell keeps its ratio of 1.31 and its 1.8 um link.
    * - R7
      - A dependable write that raises WLA and WLB together gives the half-selected linked pairs only the normal ratio.
      - medium
      - WLB rises 0.3 to 0.5 ns after WLA in dependable writes.
-     - The predecoder's lag, measured by the ``control`` block bench, and the dependable writes of the ``pattern`` bench, which count wordline levels against the mode table. The run of a half-selected pair with and without the lag is not recorded yet.
+     - The predecoder's lag, measured by the ``control`` block bench, and the dependable writes of the ``pattern`` bench, which count wordline levels against the mode table. ``make half-select`` runs a half-selected linked pair with a lag of 0.4 ns, of 0.22 ns and none: the lag lowers the peak of the '0' nodes from 182 to 143 mV at ss_cold and from 264 to 172 mV at sf_hot, and no pair flipped down to 0.2 V at nominal devices (schematic, see the design notes).
    * - R8
      - The layout fault sat in a configuration that runs no LVS.
      - medium
      - The drawn slice gets its own configuration of kind analog, which holds the layout fault.
-     - Not built yet (drawn slice).
+     - The ``column_slice`` configuration and its fault ``tests/faults/sense_latch_narrowed.patch``, which LVS catches.
    * - R9
      - Raising LINK one copy early leaves one pair unequal, which a model without a rule for unequal linked rows still reads correctly.
      - medium
@@ -64,7 +64,7 @@ First review
      - About 2,800 BSIM4 devices over 146 cycles can exceed signoff's 30-minute default.
      - medium
      - An 8-cycle slice is timed first, the pattern bench has ``minutes = 60``, and it saves only the nodes that its checker reads.
-     - The CI wall time in the README.
+     - The CI wall time and CPU minutes in the README, bench by bench.
    * - R11
      - Doubling the access width left the normal-mode SNM above 50 mV, so that fault could not fail its row.
      - medium

@@ -48,8 +48,11 @@ def rows_raised(cycle):
 class Memory:
     """Bit-level behaviour of the array, used to predict every read."""
 
-    def __init__(self):
-        self.cells = [[None] * COLUMNS for _ in range(ROWS)]
+    def __init__(self, contents=None):
+        if contents is None:
+            self.cells = [[None] * COLUMNS for _ in range(ROWS)]
+        else:
+            self.cells = [list(row) for row in contents]
 
     def apply(self, cycle):
         if not cycle.enable:
@@ -70,14 +73,31 @@ class Memory:
         return dataclasses.replace(cycle, expected=word)
 
 
-def predicted(cycles):
-    memory = Memory()
+def predicted(cycles, contents=None):
+    memory = Memory(contents)
     return [memory.apply(cycle) for cycle in cycles]
 
 
 def checkerboard(address):
     pair, row_in_pair, column = decode(address)
     return WORD_MASK if (row_in_pair + column) % 2 else 0
+
+
+def cell_of(row, column):
+    """Word address and bit of the cell at a row and column of the array."""
+    pair, row_in_pair = divmod(row, 2)
+    bit, column_in_bit = divmod(column, 2)
+    return pair << 2 | row_in_pair << 1 | column_in_bit, bit
+
+
+def contents(word):
+    """Array contents that hold word(address) at every address."""
+    cells = [[None] * COLUMNS for _ in range(ROWS)]
+    for row in range(ROWS):
+        for column in range(COLUMNS):
+            address, bit = cell_of(row, column)
+            cells[row][column] = (word(address) >> bit) & 1
+    return cells
 
 
 def pattern():
@@ -106,16 +126,23 @@ def pattern():
     return predicted(cycles)
 
 
+READ_TARGET, READ_OTHER = 0b00000, 0b11100
+
+
+def read_contents():
+    """Ones in the target word, zeros in the rest of its columns, the inverse in the other columns."""
+    def word(address):
+        partner = address & ~1 | READ_TARGET & 1
+        value = WORD_MASK if partner == READ_TARGET else 0
+        return value if address == partner else WORD_MASK ^ value
+    return contents(word)
+
+
 def read_sequence():
-    """A column of opposite data around one cell, then reads that toggle Q."""
-    target, other = 0b00000, 0b11100
+    """Reads that toggle Q, of a cell against a column of opposite data."""
     cycles = [Cycle(enable=False)]
-    for pair in range(PAIRS):
-        for row_in_pair in range(2):
-            address = pair << 2 | row_in_pair << 1
-            cycles.append(Cycle(True, True, address, WORD_MASK if address == target else 0))
-    cycles += [Cycle(True, False, address) for address in (target, other, target, other)]
-    return predicted(cycles)
+    cycles += [Cycle(True, False, address) for address in (READ_TARGET, READ_OTHER, READ_TARGET, READ_OTHER)]
+    return predicted(cycles, read_contents())
 
 
 def power_sequence():
@@ -129,6 +156,9 @@ def power_sequence():
 
 
 SEQUENCES = {"pattern": pattern, "read": read_sequence, "power": power_sequence}
+
+# benches that set the array by initial conditions rather than by writes
+CONTENTS = {"read": read_contents}
 
 
 def edge_ns(index):

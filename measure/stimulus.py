@@ -33,23 +33,55 @@ def waveforms(cycles):
     return points
 
 
-def spice(points, title):
+def storage_node(row, column, drawn=True):
+    """Node of the pair that holds a cell's bit."""
+    pair, row_in_pair = divmod(row, 2)
+    bit, column_in_bit = divmod(column, 2)
+    # cell B sits on swapped bitlines, so the bit is on its QB node (QBB of the pair)
+    node = "qbb" if row_in_pair else "qa"
+    if column_in_bit:
+        return f"xdut.xbit{bit}.xodd.xpair{pair}.{node}"
+    # the even column is the drawn slice, whose extracted nets are named by their flattened path
+    separator = "_" if drawn else "."
+    return f"xdut.xbit{bit}.xeven.xcolumn{separator}xpair{pair}{separator}{node}"
+
+
+def initial_conditions(cells, drawn=True):
+    """One .ic a cell, on the node that holds its bit."""
+    lines = []
+    for row, values in enumerate(cells):
+        for column, value in enumerate(values):
+            if value not in (0, 1):
+                raise ValueError(f"cell at row {row}, column {column} holds {value!r}, not a bit")
+            node = storage_node(row, column, drawn)
+            lines.append(f".ic v({node})={'{vdd}' if value else '0'}")
+    return lines
+
+
+def spice(points, title, cells=None, drawn=True):
     lines = [f"* {title} stimuli, written by measure/stimulus.py from measure/sequence.py"]
     for name, corners in points.items():
         # fixed decimals: a 0.1 ns edge after 1 us must not round onto its own start
         values = " ".join(f"{time:.3f}n {'{vdd}' if level else '0'}" for time, level in corners)
         lines.append(f"v{name.lower()}_source {name.lower()}_source 0 pwl({values})")
+    if cells is not None:
+        # Set every cell at the operating point, without uic, so none is left metastable. One node
+        # a cell is enough, and each .ic costs ngspice a scan of the matrix in every iteration.
+        lines += initial_conditions(cells, drawn)
     return "\n".join(lines) + "\n"
 
 
 def main(arguments):
+    schematic = "--schematic" in arguments
+    arguments = [argument for argument in arguments if argument != "--schematic"]
     if len(arguments) != 2 or arguments[0] not in sequence.SEQUENCES:
-        sys.exit(f"usage: python3 -m measure.stimulus {{{','.join(sequence.SEQUENCES)}}} OUTPUT")
+        sys.exit(f"usage: python3 -m measure.stimulus {{{','.join(sequence.SEQUENCES)}}} OUTPUT [--schematic]")
     name, output = arguments
     cycles = sequence.SEQUENCES[name]()
-    print(f"stimulus: {name}, {len(cycles)} cycles, to {output}")
+    cells = sequence.CONTENTS[name]() if name in sequence.CONTENTS else None
+    print(f"stimulus: {name}, {len(cycles)} cycles" + (" and the array contents" if cells else "") + f", to {output}")
     with open(output, "w") as stream:
-        stream.write(spice(waveforms(cycles), name))
+        stream.write(spice(waveforms(cycles), name, cells, drawn=not schematic))
 
 
 if __name__ == "__main__":

@@ -1,24 +1,19 @@
 * Estimated wire loads
 
-* Each value is metal1 or local interconnect at about 0.17 fF/um with both
-* neighbours at minimum spacing, for the lengths of a 16 by 16 array of
-* logic-rule cells about 1.3 um by 2.6 um. A drawn block drops its own.
+* The drawn slice runs extracted in the even column of every bit, so only the
+* odd columns keep loads here. Bitline and wordline values follow the extracted
+* slice (9.6 fF on each bitline, 0.78 fF of wordline a cell); CTRL and control
+* lines are metal1 at about 0.17 fF/um.
 
-* bitlines, 30 um each
+* bitlines of an odd column, as the drawn slice's
 .subckt bitline_wire BL BLB
-cbl BL 0 5f
-cblb BLB 0 5f
+cbl BL 0 9.6f
+cblb BLB 0 9.6f
 .ends bitline_wire
 
-* data lines between the two legs and the sense amplifier, 12 um
-.subckt dataline_wire DL DLB
-cdl DL 0 2f
-cdlb DLB 0 2f
-.ends dataline_wire
-
-* wordline across 16 columns, 25 um
+* wordline across the eight odd columns
 .subckt wordline_wire WL
-cwl WL 0 4.5f
+cwl WL 0 6.2f
 .ends wordline_wire
 
 * CTRL across 16 columns between the rows of a pair, 25 um

@@ -44,3 +44,78 @@ def test_inputs_lead_the_clock_edge():
     for pin in ("A1", "A3", "D1", "PAIR", "LINK"):
         assert points[pin] == [(0.0, 0)], pin
     assert points["CLK"][1:3] == [(edge, 0), (edge + stimulus.EDGE_NS, 1)]
+
+
+def ic_levels(text):
+    """Level text of every node that a written stimulus sets by .ic."""
+    levels = {}
+    for line in text.splitlines():
+        if line.startswith(".ic "):
+            for node, value in re.findall(r"v\(([^)]+)\)=(\S+)", line):
+                assert node not in levels, node
+                levels[node] = value
+    return levels
+
+
+def test_read_sets_every_cell_once():
+    print("initial conditions of the read bench")
+    cells = sequence.read_contents()
+    text = stimulus.spice(stimulus.waveforms(sequence.read_sequence()), "read", cells)
+    levels = ic_levels(text)
+    assert len(levels) == sequence.ROWS * sequence.COLUMNS
+    for row in range(sequence.ROWS):
+        for column in range(sequence.COLUMNS):
+            wanted = "{vdd}" if cells[row][column] else "0"
+            assert levels[stimulus.storage_node(row, column)] == wanted, (row, column)
+
+
+def test_benches_that_write_their_cells_set_none():
+    for name in ("pattern", "power"):
+        assert name not in sequence.CONTENTS
+        assert ".ic" not in stimulus.spice(stimulus.waveforms(sequence.SEQUENCES[name]()), name)
+
+
+def test_cell_b_holds_its_bit_on_the_swapped_node():
+    cells = [[0] * sequence.COLUMNS for _ in range(sequence.ROWS)]
+    cells[0][0] = cells[15][3] = 1
+    levels = ic_levels("\n".join(stimulus.initial_conditions(cells, drawn=False)))
+    assert levels["xdut.xbit0.xeven.xcolumn.xpair0.qa"] == "{vdd}"
+    assert levels["xdut.xbit1.xodd.xpair7.qbb"] == "{vdd}"
+    assert levels["xdut.xbit0.xeven.xcolumn.xpair0.qbb"] == "0"
+    assert levels["xdut.xbit1.xodd.xpair7.qa"] == "0"
+    assert "xdut.xbit0.xeven.xcolumn.xpair0.qba" not in levels
+
+
+def test_drawn_slice_nodes_use_flattened_names():
+    assert stimulus.storage_node(0, 0) == "xdut.xbit0.xeven.xcolumn_xpair0_qa"
+    assert stimulus.storage_node(13, 14) == "xdut.xbit7.xeven.xcolumn_xpair6_qbb"
+    assert stimulus.storage_node(13, 15) == "xdut.xbit7.xodd.xpair6.qbb"
+    assert stimulus.storage_node(13, 14, drawn=False) == "xdut.xbit7.xeven.xcolumn.xpair6.qbb"
+
+
+def test_contents_that_are_not_bits_fail():
+    cells = [[0] * sequence.COLUMNS for _ in range(sequence.ROWS)]
+    cells[4][7] = None
+    with pytest.raises(ValueError, match="row 4, column 7"):
+        stimulus.initial_conditions(cells)
+
+
+def test_read_target_sits_in_a_column_of_opposite_data():
+    cells = sequence.read_contents()
+    for bit in range(sequence.BITS):
+        column = 2 * bit
+        assert cells[0][column] == 1
+        assert all(cells[row][column] == 0 for row in range(1, sequence.ROWS)), bit
+        assert cells[0][column + 1] == 0
+
+
+def test_reads_toggle_q():
+    cycles = sequence.read_sequence()
+    assert [cycle.expected for cycle in cycles if cycle.read] == [0xFF, 0x00, 0xFF, 0x00]
+    assert not any(cycle.write for cycle in cycles)
+
+
+def test_cells_map_to_their_words():
+    assert sequence.cell_of(0, 0) == (0, 0)
+    assert sequence.cell_of(15, 3) == (0b11111, 1)
+    assert sequence.cell_of(6, 8) == (0b01100, 4)

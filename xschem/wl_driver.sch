@@ -22,20 +22,20 @@ C {devices/lab_pin.sym} 740 100 0 0 {name=l5 lab=PAIRSEL}
 C {devices/lab_pin.sym} 780 70 0 1 {name=l6 lab=nandA_s1}
 C {devices/lab_pin.sym} 780 130 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 780 100 0 1 {name=l8 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1320 100 0 0 {name=MP1 L=0.15 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1320 100 0 0 {name=MP1 L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {pulls up for the wordline fall only} 1470 90 0 0 0.2 0.2 {}
+T {wide, so the read wordline falls at SAE} 1470 90 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1300 100 0 0 {name=l9 lab=ENA}
 C {devices/lab_pin.sym} 1340 70 0 1 {name=l10 lab=VDD}
 C {devices/lab_pin.sym} 1340 130 0 1 {name=l11 lab=WLA_N}
 C {devices/lab_pin.sym} 1340 100 0 1 {name=l12 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1880 100 0 0 {name=MP2 L=0.15 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1880 100 0 0 {name=MP2 L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {pulls up for the wordline fall only} 2030 90 0 0 0.2 0.2 {}
+T {wide, so the read wordline falls at SAE} 2030 90 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1860 100 0 0 {name=l13 lab=PAIRSEL}
 C {devices/lab_pin.sym} 1900 70 0 1 {name=l14 lab=VDD}
 C {devices/lab_pin.sym} 1900 130 0 1 {name=l15 lab=WLA_N}
@@ -76,20 +76,20 @@ C {devices/lab_pin.sym} 740 340 0 0 {name=l29 lab=PAIRSEL}
 C {devices/lab_pin.sym} 780 310 0 1 {name=l30 lab=nandB_s1}
 C {devices/lab_pin.sym} 780 370 0 1 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 780 340 0 1 {name=l32 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1320 340 0 0 {name=MP4 L=0.15 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1320 340 0 0 {name=MP4 L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {pulls up for the wordline fall only} 1470 330 0 0 0.2 0.2 {}
+T {wide, so the read wordline falls at SAE} 1470 330 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1300 340 0 0 {name=l33 lab=ENB}
 C {devices/lab_pin.sym} 1340 310 0 1 {name=l34 lab=VDD}
 C {devices/lab_pin.sym} 1340 370 0 1 {name=l35 lab=WLB_N}
 C {devices/lab_pin.sym} 1340 340 0 1 {name=l36 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1880 340 0 0 {name=MP5 L=0.15 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1880 340 0 0 {name=MP5 L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {pulls up for the wordline fall only} 2030 330 0 0 0.2 0.2 {}
+T {wide, so the read wordline falls at SAE} 2030 330 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1860 340 0 0 {name=l37 lab=PAIRSEL}
 C {devices/lab_pin.sym} 1900 310 0 1 {name=l38 lab=VDD}
 C {devices/lab_pin.sym} 1900 370 0 1 {name=l39 lab=WLB_N}
