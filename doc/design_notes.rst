@@ -47,6 +47,9 @@ WEN fell before the wordline
 Write pulse too long
    Four stages at L = 1 um gave a 2.8 ns write pulse at ss_cold. Two stages at L = 0.7 um give 2.1 ns.
 
+Read wordline on past SAE
+   In the ``control`` bench the read wordline fell 0.31 ns after SAE at tt and 0.23 ns at ff_cold, so a read bitline ended near 0.35 V. The fall path was the slow one: the 0.84 um pull-ups of the predecoder's enable gates and of the wordline drivers' NAND gates each charge a large inverter, and took 0.15 and 0.22 ns where the rise took 0.13 and 0.12 ns. These pull-ups are now 2 um, and the enable inverters' nfets 2.5 um, so the wordline falls as fast as it rises. The read stop still comes from the second replica stage, so WLEN keeps the width that gave exactly one pulse per access at every corner. SAE now comes from SENSE through two more inverters, the first with a 0.42/1.2 um nfet, so that it fires as the wordline falls. In the ``read`` bench (schematic) the wordline is now 0.33 ns wide at tt (0.48 ns before), 0.24 ns at ff_cold and 0.51 ns at ss_hot, and SAE reaches 50% between 0.00 and 0.04 ns after the wordline's fall at the five locked corners. Every raised wordline of the ``pattern`` bench still reaches its level at every corner (lowest peak 1.980 V at ff_cold), and the write pulse shortens from 1.28 to 1.09 ns at tt and from 0.91 to 0.76 ns at ff_cold (``control`` bench).
+
 WLB lag at fast corners
    The 0.3 to 0.5 ns lag of WLB in dependable writes comes from two long-channel inverters, whose delay spreads by about 2.2 times over the corners. The ``control`` bench measured 0.22 ns at ff_cold and 0.50 ns at ss_hot. The dependable writes of the ``pattern`` bench pass at every locked corner with this lag, but a lag that follows the bitline's fall would hold the plan's window everywhere.
 
@@ -61,6 +64,42 @@ Read wordline lost at ff_cold
 
 Sense amplifier offset after the shared foot
    The ``offset`` bench, which holds D low with the write driver idle on the data lines, moved from -16.4 to +17.1 mV (sigma 5.6 mV) to -20.7 to +22.9 mV (sigma 7.3 mV) at tt when the foot became shared. While WEN is low, the data device that is on now hangs three junctions on its data line rather than two, so the idle driver loads DL and DLB less evenly, but no run has yet isolated the cause of the larger sigma. The row holds with 17 mV to spare, so the foot is kept for its power, and the loading is to be looked at again with the drawn slice.
+
+Output latch current during writes
+   The ``power`` bench, run with each block on its own supply, put 51.4 uW of the first macro's 195.8 uW in the eight output latches, 1.5 pJ in each write cycle against 0.5 pJ in a read. During a write SAE stays low, so SO and SO_N follow the data lines through the sense amplifier's pfet switches, and the side that the write driver pulls down stops near 0.8 V until precharge returns at the clock fall. The set and reset inverters read that level and conducted about 100 uA in all for 9 ns. The set and reset gates are now NOR gates of SO_N (SO) and a local SAE_N, so they are held low with no path from VDD while SAE is low, and they drive single 1 um set devices instead of two-device stacks with an SAE foot. Each latch then loads SAE with 1.5 um of gate rather than 3 um, and the load on SO and SO_N is unchanged (1.68 um). The output latches now take 16.8 uW.
+
+   .. list-table:: Power at tt by block (``power`` bench, schematic, estimated wire loads)
+      :header-rows: 1
+
+      * - Block
+        - First macro (uW)
+        - After the changes (uW)
+      * - Input latches
+        - 10.0
+        - 10.0
+      * - Timing
+        - 44.0
+        - 44.3
+      * - Predecoder and wordline drivers
+        - 14.1
+        - 16.4
+      * - Columns (cells, precharge, mux legs)
+        - 67.1
+        - 61.1
+      * - Sense amplifiers and write drivers
+        - 9.2
+        - 8.2
+      * - Output latches
+        - 51.4
+        - 16.8
+      * - Total
+        - 195.8
+        - 157.4
+
+   The total is from the ``power`` bench with the final cells, and the block figures after the changes from a split run whose only other difference was the input latch keeper described below. With the drawn slice extracted in place of every even column, the ``power`` bench gives 176.2 uW at tt.
+
+Input latch clock load
+   The CLK pins of the latches are driven from the bench's own supply, so of the clock only the 17 local CLKN inverters count in the macro's power. Dropping the CLKN-gated keeper pfet, with a 0.42/0.5 um keeper pfet left always on, halves the CLKN load, but the ``power`` bench moved by only 0.35 uW at tt, and the always-on keeper made the operating point at ff_cold fall back from dynamic to true gmin stepping (2165 iterations instead of 1022). Dropping the CLK-gated keeper nfet as well, with a 0.42/1 um keeper nfet always on, left the input stage unable to overwrite the latch at tt (297 uW in the latches, reads lost). Every clocked device is already at minimum size, so the latch is kept as it was.
 
 CTRL droop while a linked pair is written
    With minimum final inverters in the CTRL driver, the first ``pattern`` runs showed CTRL of pairs 5 and 6 dipping to 94.6% of VDD at ss_cold and overshooting to 2.06 V at ff_cold while their cells flipped under the link gates. The final inverters are now 4 um pfets and 2 um nfets.
@@ -186,3 +225,6 @@ Half-selected linked pair (``make half-select``)
         - held in all three down to 0.2 V, the end of the sweep
 
    The lag takes about a third off the disturb at sf_hot, the read-SNM corner. At ff_cold the 0.22 ns lag gives the same peak as 0.4 ns, because the peak there comes from cell A before WLB rises, so the lag is kept as it is. At nominal devices no pair flips at any supply, so the lowest-supply figure separates nothing; the disturb peak is the figure to compare.
+
+Crossings of the final circuit (``make -j5 crossings``)
+   Each block's shortest bench ran once at fs_hot, fs_cold, ff_hot_low, ff_hot and sf_cold with the extracted slice in place (``snm`` and ``offset`` with 30 samples). The slice bench gave 0 errors in 56 reads at all five. The read bench gave splits of 0.43 to 1.05 V on the weakest side and access of 0.94 to 1.55 ns. Normal-mode SNM, mean minus three sigma, was lowest at ff_hot (about 54 mV, from 144.6 mV mean less 3 times 30.4 mV) and the offset stayed within -13.5 to +15.4 mV over its samples. Power was 298.5 uW at ff_hot (1.98 V, 125 C), which no row bounds, and 136 to 180 uW at the others. One failure is kept: the ``periphery`` block bench found no write-time event at ff_hot, because its data line crossed the 0.2 V level before WEN reached half supply (ngspice reports the measure out of interval). Its cause in the bench is not yet isolated; the slice bench wrote and read every cell at that corner.

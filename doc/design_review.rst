@@ -100,3 +100,46 @@ These cases were found by reading the plan and the specification, with nothing s
      - medium
      - Measure the macro's input setup and hold at every corner, state them in the datasheet and apply them, with clock skew, as output delays in the sequencer's constraints.
      - Not built yet. Listed in the pending list under ``sequencer-hold``.
+
+Review of the first macro
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1, R12
+     - The fresh-clone CI took 241 CPU minutes, over what a 2-core machine finishes in 120 minutes, and the plan's per-run figures did not add up to its cap.
+     - high
+     - Free largest time step in the pattern, array contents by initial conditions, only the checker's nodes saved, faults on short benches.
+     - Pattern runs of 13.5 to 23.9 CPU minutes (81 for all five, against 165), timed by hand; the fresh-clone time of the final commit is in the CI log.
+   * - V2
+     - Power of 195.8 uW left no room for the drawn slice's wiring.
+     - high
+     - Read wordline falling at SAE, less clock load in the input latches, and output-latch inputs gated by SAE, which had drawn crowbar current while a write held SO near the pfet threshold.
+     - ``power`` bench with the extracted slice in place: 176.2 uW at tt.
+   * - V3
+     - The read wordline stayed on past SAE, so read bitlines swung 1.45 V.
+     - medium
+     - The read wordline falls at SAE.
+     - ``read`` bench waveforms and the ``power`` row.
+   * - V4
+     - Crossings not all run.
+     - medium
+     - ``make crossings`` runs each block's shortest bench at the five crossings.
+     - The crossings record in the design notes.
+   * - V5
+     - A macro run holds 2.2 to 2.7 GB.
+     - medium
+     - Only the checker's nodes are saved.
+     - At most 2.27 GB a macro run, timed by hand.
+   * - R16
+     - The slice's row could appear only with its layout.
+     - low
+     - The slice configuration was written first with an empty layout key, and the slice bench was developed on the schematic.
+     - ``column_slice`` configuration, row ``slice_function``.

@@ -36,41 +36,44 @@ PAIR and LINK change only in a cycle with EN low. You enter dependable mode by r
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/purl_pair.toml` (the sign-off step of `make check`, fixed seeds), on the schematic: leaf cells from xschem with the kit's junction areas, hand-written SPICE above them and estimated wire loads. Nothing is drawn or extracted yet, so the rows that the specification holds to the extracted slice are met on the schematic only. Mismatch rows take 30 samples a corner, and their figure is the mean minus or plus three sigma.
+The column slice (16 cells, precharge and equalizer, mux leg, write driver and sense amplifier) is drawn by `layout/column_slice.tcl` in Magic and has its own configuration, `signoff/column_slice.toml`. Its last `signoff run` before the final commit ended in SIGNOFF PASS: zero DRC errors in KLayout's and Magic's decks, an LVS match of 131 devices and 38 ports, the `slice` bench with 0 errors in 56 reads at all five corners on the extracted netlist, and the planted layout fault (one sense-amplifier latch nfet narrowed) caught by LVS. The slice is 4.6 by 60.5 um of array over 6.0 by 26.75 um of periphery, 525 um2.
 
-| Row | Limit | Result | Worst corner |
+In `signoff/purl_pair.toml` the extracted slice (capacitance only) runs in place of the even column of every bit, and the odd columns keep estimated wire loads taken from the slice's extraction. The figures below come from `signoff sim` runs of each bench on the final circuit with the extracted slice in place (fixed seeds, 30 mismatch samples where a row asks for them). The last whole `signoff run` on a fresh clone was started at the end of the session, so its own table is in the CI log, not here.
+
+| Row | Limit | Result, extracted slice in place | Worst corner |
 |---|---|---|---|
-| Pattern bit errors at typical, both modes (`function_tt`) | 0 bits | 0 | tt |
-| Pattern bit errors, both modes, every corner (`bit_errors`) | 0 bits | 0 at each of the five corners | all |
-| Read access, clock edge to latched output | at most 5 ns | 1.50 ns (1.45 ns at ss_hot) | ss_cold |
-| Bitline split at sense enable | at least 100 mV | 675 mV (930 to 1227 mV elsewhere) | ss_hot |
-| Average power at 50 MHz, alternating reads and writes | at most 200 uW | 195.8 uW | tt |
-| Sense amplifier offset, mean plus and minus three sigma | within 40 mV | -20.7 to +22.9 mV (sigma 7.3 mV) | tt |
-| Normal-mode read SNM, mean minus three sigma | at least 50 mV | 108.9 mV (200 to 247 mV elsewhere) | sf_hot |
-| Dependable-mode read SNM, mean minus three sigma | at least 62.5 mV and 1.25 times normal | 236.4 mV, 2.17 times normal | sf_hot |
-| Dependable over normal read SNM, at each corner | at least 1.25 | 1.39 at ss_cold, 1.46 at ss_hot, 1.63 at tt, 1.83 at ff_cold, 2.17 at sf_hot | ss_cold |
-| Supply where read SNM reaches zero, mean plus three sigma (stretch) | at most 1.62 V | 0.454 V normal, 0.431 V dependable | ss_cold |
-| Gain of that supply, normal minus dependable (stretch aim 0.1 V) | none | 0.023 V, the aim is not met | ss_cold |
+| Pattern bit errors, both modes (`function_tt`, `bit_errors`) | 0 bits | 0 at each of the five corners | all |
+| Read access, clock edge to latched output | at most 5 ns | 1.77 ns (0.86 ns at ff_cold, 1.21 ns at tt) | ss_cold |
+| Bitline split at sense enable | at least 100 mV | 710 mV (822 to 1016 mV elsewhere) | ss_hot |
+| Average power at 50 MHz, alternating reads and writes | at most 200 uW | 176.2 uW | tt |
+| Sense amplifier offset, mean plus and minus three sigma (schematic) | within 40 mV | -20.1 to +22.2 mV | tt |
+| Normal-mode read SNM, mean minus three sigma (schematic) | at least 50 mV | 108.9 mV | sf_hot |
+| Dependable-mode read SNM, mean minus three sigma (schematic) | at least 1.25 times normal | 236.4 mV, 2.17 times normal | sf_hot |
+| Supply where read SNM reaches zero (stretch, schematic) | gain aim 0.1 V | 0.454 V normal, 0.431 V dependable; the aim is not met | ss_cold |
 
-Every pattern run also compares every wordline and CTRL line with the mode table in each cycle, and counts no error at any corner. The planted slip that swaps the bitcell's pulldown and access widths is caught: it brings the normal-mode SNM at sf_hot to 21.8 mV. The model, the sequencer, the drawn slice and the datasheet are not built yet, and their rows stand in `signoff/pending`.
+The SNM and vmin figures are those of the previous sign-off run, since the bitcell did not change. The model, the sequencer with its flow, the SAE and sequencer faults, the macro's input setup and hold and the datasheet are not built yet and stand in `signoff/pending`.
 
-Runs by hand at the crossings fs_hot and fs_cold (slow nMOS, fast pMOS, 1.62 V) gave 0 pattern errors and splits of 585 and 752 mV, on the schematic (see `doc/design_notes.rst`).
+Runs outside CI are make targets, recorded in `doc/design_notes.rst`: `make -j5 crossings` (each block's shortest bench at fs_hot, fs_cold, ff_hot_low, ff_hot and sf_cold), `make sweep-cell` (cell ratio and link width) and `make half-select` (a half-selected linked pair during dependable writes).
 
-The whole of `.ci/run` took 26 to 27 minutes on 8 cores in two runs on fresh clones, of which the specification's benches took 26 minutes, led by the five pattern runs of 15 to 26 minutes each (ff_cold is the longest). On a slower 8-core machine a later run on a fresh clone took 43 minutes, of which the benches took 2558 s, led by the pattern runs of 28 to 43 minutes (ff_cold again the longest, against the bench's limit of 60 minutes).
+Verification cost, from single `signoff sim` runs under `/usr/bin/time` on this 8-core machine with other runs beside them: a pattern run took 13.5 to 15 CPU minutes (23.9 at ff_cold, 81 in all against 165 before), a read run 1.1 to 4.7, power 2.3, offset 1.7 to 2.0 for 30 samples, and every macro run held at most 2.27 GB. The last whole `.ci/run` measured on a fresh clone took 43 minutes of wall time on 8 cores before these changes (241 CPU minutes); the fresh-clone run of the final commit was started as the session closed and its time is not recorded here.
 
 ![Butterflies of one cell at tt, from the snm bench](doc/figures/butterfly_tt.png)
 
 ![A read of a stored 1 at tt, from the read bench](doc/figures/read_tt.png)
 
-The two plots come from `make plots`, which draws them with `measure/plots.py` from the last sign-off run (sample 1 of the snm bench at tt, and the read bench at tt).
+![The drawn column slice, periphery at the left](doc/figures/column_slice.png)
+
+![Periphery and first two pairs of the slice](doc/figures/column_slice_detail.png)
+
+The first two plots come from `make plots` (the snm and read benches of an earlier sign-off run at tt, on the schematic); the layout plots come from `make layout-png`.
 
 ## Running it
 
-You need the tools of this machine: xschem, ngspice, Python 3 with NumPy and pytest (and matplotlib for `make plots`), and `signoff`, the sign-off command, which judges every figure against the specification's limits. Only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every miss on the pending list, `signoff/pending`.
+You need the tools of this machine: xschem, ngspice, Magic, netgen, KLayout, Python 3 with NumPy and pytest (and matplotlib for `make plots`), and `signoff`, the sign-off command, which judges every figure against the specification's limits. Only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every miss on the pending list, `signoff/pending`.
 
 ```
 make demo     # netlists the cells and runs the pattern at the typical corner, printing its figures
-make check    # builds everything from source, runs the tests and signoff run on each configuration
+make check    # builds everything from source, runs the tests and signoff run on both configurations
 ```
 
 `.ci/run` installs what the checks use and calls `make check`.
@@ -85,4 +88,5 @@ make check    # builds everything from source, runs the tests and signoff run on
 | measure/ | Sequences, stimuli and measurements in Python |
 | tests/ | Tests of the measurements, their cases and the planted faults |
 | signoff/ | The sign-off configuration, the locked limits and the pending list |
+| layout/ | The Magic script that draws the column slice, and its picture script |
 | doc/ | Design review and design notes |
