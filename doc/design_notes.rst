@@ -227,4 +227,4 @@ Half-selected linked pair (``make half-select``)
    The lag takes about a third off the disturb at sf_hot, the read-SNM corner. At ff_cold the 0.22 ns lag gives the same peak as 0.4 ns, because the peak there comes from cell A before WLB rises, so the lag is kept as it is. At nominal devices no pair flips at any supply, so the lowest-supply figure separates nothing; the disturb peak is the figure to compare.
 
 Crossings of the final circuit (``make -j5 crossings``)
-   Each block's shortest bench ran once at fs_hot, fs_cold, ff_hot_low, ff_hot and sf_cold with the extracted slice in place (``snm`` and ``offset`` with 30 samples). The slice bench gave 0 errors in 56 reads at all five. The read bench gave splits of 0.43 to 1.05 V on the weakest side and access of 0.94 to 1.55 ns. Normal-mode SNM, mean minus three sigma, was lowest at ff_hot (about 54 mV, from 144.6 mV mean less 3 times 30.4 mV) and the offset stayed within -13.5 to +15.4 mV over its samples. Power was 298.5 uW at ff_hot (1.98 V, 125 C), which no row bounds, and 136 to 180 uW at the others. One failure is kept: the ``periphery`` block bench found no write-time event at ff_hot, because its data line crossed the 0.2 V level before WEN reached half supply (ngspice reports the measure out of interval). Its cause in the bench is not yet isolated; the slice bench wrote and read every cell at that corner.
+   Each block's shortest bench ran once at fs_hot, fs_cold, ff_hot_low, ff_hot and sf_cold with the extracted slice in place (``snm`` and ``offset`` with 30 samples). The slice bench gave 0 errors in 56 reads at all five. The read bench gave access of 0.97 to 1.55 ns (1.55 ns at fs_hot and sf_cold). The lowest normal-mode SNM sample was 144.6 mV at ff_hot, where the spread was also widest (sigma 30.4 mV), and the offset samples stayed within -13.5 to +15.4 mV. Power was 298.5 uW at ff_hot (1.98 V, 125 C), which no row bounds, and 136 to 180 uW at the others. One failure is kept: the ``periphery`` block bench found no write-time event at ff_hot, because its data line crossed the 0.2 V level before WEN reached half supply (ngspice reports the measure out of interval). Its cause in the bench is not yet isolated; the slice bench wrote and read every cell at that corner.
