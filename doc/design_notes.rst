@@ -48,7 +48,7 @@ Write pulse too long
    Four stages at L = 1 um gave a 2.8 ns write pulse at ss_cold. Two stages at L = 0.7 um give 2.1 ns.
 
 Read wordline on past SAE
-   In the ``control`` bench the read wordline fell 0.31 ns after SAE at tt and 0.23 ns at ff_cold, so a read bitline ended near 0.35 V. The fall path was the slow one: the 0.84 um pull-ups of the predecoder's enable gates and of the wordline drivers' NAND gates each charge a large inverter, and took 0.15 and 0.22 ns where the rise took 0.13 and 0.12 ns. These pull-ups are now 2 um, and the enable inverters' nfets 2.5 um, so the wordline falls as fast as it rises. The read stop still comes from the second replica stage, so WLEN keeps the width that gave exactly one pulse per access at every corner. SAE now comes from SENSE through two more inverters, the first with a 0.42/1.2 um nfet, so that it fires as the wordline falls. In the ``read`` bench (schematic) the wordline is now 0.33 ns wide at tt (0.48 ns before), 0.24 ns at ff_cold and 0.51 ns at ss_hot, and SAE reaches 50% between 0.00 and 0.04 ns after the wordline's fall at the five locked corners. Every raised wordline of the ``pattern`` bench still reaches its level at every corner (lowest peak 1.980 V at ff_cold), and the write pulse shortens from 1.28 to 1.09 ns at tt and from 0.91 to 0.76 ns at ff_cold (``control`` bench).
+   In the ``control`` bench the read wordline fell 0.31 ns after SAE at tt and 0.23 ns at ff_cold, so a read bitline ended near 0.35 V. The fall path was the slow one: the 0.84 um pull-ups of the predecoder's enable gates and of the wordline drivers' NAND gates each charge a large inverter, and took 0.15 and 0.22 ns where the rise took 0.13 and 0.12 ns. These pull-ups are now 2 um, and the enable inverters' nfets 2.5 um, so the wordline falls as fast as it rises. The read stop still comes from the second replica stage, so WLEN keeps the width that gave exactly one pulse per access at every corner. SAE now comes from SENSE through two more inverters, the first with a 0.42/1.2 um nfet, so that it fires as the wordline falls. In the ``read`` bench (schematic) the wordline is now 0.33 ns wide at tt (0.48 ns before), 0.24 ns at ff_cold and 0.51 ns at ss_hot, and SAE reaches 50% between 0.00 and 0.04 ns after the wordline's fall at the five locked corners. Every raised wordline of the ``pattern`` bench still reaches the supply at every corner, The ``control`` bench gives exactly one WLEN, SAE and wordline pulse per access at the five locked corners and the five crossings, with the wordline falling between 0.01 ns before and 0.06 ns after SAE, and the write pulse shortens from 1.28 to 1.10 ns at tt and from 0.91 to 0.77 ns at ff_cold.
 
 WLB lag at fast corners
    The 0.3 to 0.5 ns lag of WLB in dependable writes comes from two long-channel inverters, whose delay spreads by about 2.2 times over the corners. The ``control`` bench measured 0.22 ns at ff_cold and 0.50 ns at ss_hot. The dependable writes of the ``pattern`` bench pass at every locked corner with this lag, but a lag that follows the bitline's fall would hold the plan's window everywhere.
@@ -66,7 +66,7 @@ Sense amplifier offset after the shared foot
    The ``offset`` bench, which holds D low with the write driver idle on the data lines, moved from -16.4 to +17.1 mV (sigma 5.6 mV) to -20.7 to +22.9 mV (sigma 7.3 mV) at tt when the foot became shared. While WEN is low, the data device that is on now hangs three junctions on its data line rather than two, so the idle driver loads DL and DLB less evenly, but no run has yet isolated the cause of the larger sigma. The row holds with 17 mV to spare, so the foot is kept for its power, and the loading is to be looked at again with the drawn slice.
 
 Output latch current during writes
-   The ``power`` bench, run with each block on its own supply, put 51.4 uW of the first macro's 195.8 uW in the eight output latches, 1.5 pJ in each write cycle against 0.5 pJ in a read. During a write SAE stays low, so SO and SO_N follow the data lines through the sense amplifier's pfet switches, and the side that the write driver pulls down stops near 0.8 V until precharge returns at the clock fall. The set and reset inverters read that level and conducted about 100 uA in all for 9 ns. The set and reset gates are now NOR gates of SO_N (SO) and a local SAE_N, so they are held low with no path from VDD while SAE is low, and they drive single 1 um set devices instead of two-device stacks with an SAE foot. Each latch then loads SAE with 1.5 um of gate rather than 3 um, and the load on SO and SO_N is unchanged (1.68 um). The output latches now take 16.8 uW.
+   The ``power`` bench, run with each block on its own supply, put 51.4 uW of the first macro's 195.8 uW in the eight output latches, 1.5 pJ in each write cycle against 0.5 pJ in a read. During a write SAE stays low, so SO and SO_N follow the data lines through the sense amplifier's pfet switches, and the side that the write driver pulls down stops near 0.8 V until precharge returns at the clock fall. The set and reset inverters read that level and conducted about 100 uA in all for 9 ns. The set and reset gates are now NOR gates of SO_N (SO) and a local SAE_N, so they are held low with no path from VDD while SAE is low, and they drive single 1 um set devices instead of two-device stacks with an SAE foot. Each latch then loads SAE with 1.5 um of gate rather than 3 um, and the load on SO and SO_N is unchanged (1.68 um). The output latches now take 17.7 uW.
 
    .. list-table:: Power at tt by block (``power`` bench, schematic, estimated wire loads)
       :header-rows: 1
@@ -79,24 +79,24 @@ Output latch current during writes
         - 10.0
       * - Timing
         - 44.0
-        - 44.3
+        - 44.2
       * - Predecoder and wordline drivers
         - 14.1
         - 16.4
       * - Columns (cells, precharge, mux legs)
         - 67.1
-        - 61.1
+        - 61.0
       * - Sense amplifiers and write drivers
         - 9.2
         - 8.2
       * - Output latches
         - 51.4
-        - 16.8
+        - 17.7
       * - Total
         - 195.8
-        - 157.4
+        - 157.6
 
-   The total is from the ``power`` bench with the final cells, and the block figures after the changes from a split run whose only other difference was the input latch keeper described below. With the drawn slice extracted in place of every even column, the ``power`` bench gives 176.2 uW at tt.
+   Each block is fed from its own supply in a copy of the bench, which gives 157.6 uW in all, and the ``power`` bench itself gives 157.4 uW. With the drawn slice extracted in place of every even column, the ``power`` bench gives 176.2 uW at tt.
 
 Input latch clock load
    The CLK pins of the latches are driven from the bench's own supply, so of the clock only the 17 local CLKN inverters count in the macro's power. Dropping the CLKN-gated keeper pfet, with a 0.42/0.5 um keeper pfet left always on, halves the CLKN load, but the ``power`` bench moved by only 0.35 uW at tt, and the always-on keeper made the operating point at ff_cold fall back from dynamic to true gmin stepping (2165 iterations instead of 1022). Dropping the CLK-gated keeper nfet as well, with a 0.42/1 um keeper nfet always on, left the input stage unable to overwrite the latch at tt (297 uW in the latches, reads lost). Every clocked device is already at minimum size, so the latch is kept as it was.
@@ -114,7 +114,15 @@ Measures in the control section
    Results of ``.meas`` lines in the netlist are not vectors in a ``.control`` section that runs ``tran`` itself, so later ``let`` lines failed. The benches use ``meas`` in the control section, with the half supply taken from ``.csparam``.
 
 Run time
-   An 8-cycle slice of the pattern took 72 s at tt and 66 s at ss_cold, and the whole 146-cycle pattern 15 minutes at tt with other runs beside it. The KLU solver (``options = "klu"``) cut a ``read`` run from 108 s to 66 s, so every bench uses it. Decks keep ``tran`` steps of 0.1 to 0.2 ns, since the step is also ngspice's largest time step. On a slower machine the same 8-cycle slice took 256 s at tt, of which ngspice spent 183 s expanding the subcircuits and parameters of the kit's models, and the whole pattern took 23 minutes at tt alone and 28 to 43 minutes in a CI run, ff_cold the longest. A largest step of 1 ns rather than 0.2 ns saved only 5% of that slice (241 s), since the step is mostly held by the truncation error, so the decks keep 0.2 ns.
+   An 8-cycle slice of the pattern took 72 s at tt and 66 s at ss_cold, and the whole 146-cycle pattern 15 minutes at tt with other runs beside it. The KLU solver (``options = "klu"``) cut a ``read`` run from 108 s to 66 s, so every bench uses it. Decks keep ``tran`` steps of 0.1 to 0.2 ns, since the step is also ngspice's largest time step. On a slower machine the same 8-cycle slice took 256 s at tt, of which ngspice spent 183 s expanding the subcircuits and parameters of the kit's models, and the whole pattern took 23 minutes at tt alone and 28 to 43 minutes in a CI run, ff_cold the longest. A largest step of 1 ns rather than 0.2 ns saved only 5% of that slice (241 s), most of which was the model expansion, so the decks first kept 0.2 ns. The whole pattern, counted below, shows otherwise.
+
+Pattern time points
+   The ``pattern`` deck was run with a stop at every cycle and ``rusage`` printed at each (first macro, schematic, user time, with other runs beside it). With the 0.2 ns step, each cycle took 145 accepted and 12 rejected points and 665 Newton iterations at tt, and 160, 14 and 980 at ff_cold, and about 75 of the points of every cycle were steps of exactly 0.2 ns between the clock and input events. With ``tran 0.2n 2960n 0 5n`` a cycle takes 85 points and 490 iterations at tt and 95 points and 780 iterations at ff_cold, and the run 602 s instead of 917 s at tt and 1018 s instead of 1435 s at ff_cold. Both runs gave 0 errors at both corners, every Q sample equal, and the same lowest peak of a raised wordline (1.8025 V at tt, 1.9806 and 1.9801 V at ff_cold). No single wordline peak moved by more than 29 mV, and every check has a margin of at least 90 mV. Every pin corner is a breakpoint, so no input event can be stepped over.
+
+   ff_cold costs more than tt because Newton needs about 8 iterations a point there against 6 at tt, mostly in the first nanosecond of each access, and not because it takes more points. A probe that saved every node through two reads at ff_cold found points that alternate from one to the next, the ringing of the trapezoidal rule, on CLKN of the 17 input latches, on the stack nodes of the SAE gate and on two decoder nodes. Removing it did not help: a 450 ns read took 19,856 iterations with the trapezoidal rule, 20,831 with ``method=gear`` and 21,352 with ``xmu=0.4``, and ``itl4`` of 20 or 50 changed nothing, so the decks keep ngspice's defaults. Over the first 40 cycles at ff_cold the extracted slice took as many points and iterations as the schematic, and about 15% more time.
+
+Array contents by initial conditions
+   The ``read`` bench sets every cell by ``.ic`` (without ``uic``) instead of writing its column first, so it runs 130 ns rather than 450 ns. One node a cell is set: ngspice spends about 0.24 s of matrix loading on 512 ``.ic`` nodes in every iteration of the operating point (206 s against 7 s for 863 iterations at ff_cold), and at ff_cold the operating point needs about 1,000 iterations of gmin stepping. With one node a cell the bench takes 69 to 95 s at four corners and 280 s at ff_cold, with the extracted slice. The figures match the written column: 992.0 against 992.4 mV of split and 1.1659 against 1.1660 ns at tt, and 1105.7 against 1105.8 mV at ff_cold (schematic). The even column's storage nodes carry the extracted slice's flattened names (``xcolumn_xpair0_qa``), so a run with ``--schematic`` needs ``python3 -m measure.stimulus read FILE --schematic``, and a name that does not exist stops ngspice with an error. ``.nodeset`` does not serve, because the gmin stepping forgets it and the cells come out of the operating point at 0.85 V. The ``pattern`` and ``power`` benches write every cell that they read and keep no ``.ic``, since each ``.ic`` would cost minutes of operating point at ff_cold.
 
 Wire loads
 ----------

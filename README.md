@@ -38,7 +38,7 @@ PAIR and LINK change only in a cycle with EN low. You enter dependable mode by r
 
 The column slice (16 cells, precharge and equalizer, mux leg, write driver and sense amplifier) is drawn by `layout/column_slice.tcl` in Magic and has its own configuration, `signoff/column_slice.toml`. Its last `signoff run` before the final commit ended in SIGNOFF PASS: zero DRC errors in KLayout's and Magic's decks, an LVS match of 131 devices and 38 ports, the `slice` bench with 0 errors in 56 reads at all five corners on the extracted netlist, and the planted layout fault (one sense-amplifier latch nfet narrowed) caught by LVS. The slice is 4.6 by 60.5 um of array over 6.0 by 26.75 um of periphery, 525 um2.
 
-In `signoff/purl_pair.toml` the extracted slice (capacitance only) runs in place of the even column of every bit, and the odd columns keep estimated wire loads taken from the slice's extraction. The figures below come from `signoff sim` runs of each bench on the final circuit with the extracted slice in place (fixed seeds, 30 mismatch samples where a row asks for them). The last whole `signoff run` on a fresh clone was started at the end of the session, so its own table is in the CI log, not here.
+In `signoff/purl_pair.toml` the extracted slice (capacitance only) runs in place of the even column of every bit, and the odd columns keep estimated wire loads taken from the slice's extraction. The figures below come from `signoff sim` runs of each bench on the final circuit with the extracted slice in place (fixed seeds, 30 mismatch samples where a row asks for them). The fresh-clone CI run below met every one of these rows.
 
 | Row | Limit | Result, extracted slice in place | Worst corner |
 |---|---|---|---|
@@ -55,7 +55,7 @@ The SNM and vmin figures are those of the previous sign-off run, since the bitce
 
 Runs outside CI are make targets, recorded in `doc/design_notes.rst`: `make -j5 crossings` (each block's shortest bench at fs_hot, fs_cold, ff_hot_low, ff_hot and sf_cold), `make sweep-cell` (cell ratio and link width) and `make half-select` (a half-selected linked pair during dependable writes).
 
-Verification cost, from single `signoff sim` runs under `/usr/bin/time` on this 8-core machine with other runs beside them: a pattern run took 13.5 to 15 CPU minutes (23.9 at ff_cold, 81 in all against 165 before), a read run 1.1 to 4.7, power 2.3, offset 1.7 to 2.0 for 30 samples, and every macro run held at most 2.27 GB. The last whole `.ci/run` measured on a fresh clone took 43 minutes of wall time on 8 cores before these changes (241 CPU minutes); the fresh-clone run of the final commit was started as the session closed and its time is not recorded here.
+Verification cost, from single `signoff sim` runs under `/usr/bin/time` on this 8-core machine with other runs beside them: a pattern run took 13.5 to 15 CPU minutes (23.9 at ff_cold, 81 in all against 165 before), a read run 1.1 to 4.7, power 2.3, offset 1.7 to 2.0 for 30 samples, and every macro run held at most 2.27 GB. The whole `.ci/run` on a fresh clone of the final circuit, under `/usr/bin/time -v` with an empty HOME, took 29 minutes 47 seconds of wall time on 8 cores and 128 CPU minutes (6,944 s user, 763 s system), with a largest resident size of 2.26 GB; it ended in SIGNOFF PASS for column_slice and SIGNOFF OPEN for purl_pair, with only the pending parts open.
 
 ![Butterflies of one cell at tt, from the snm bench](doc/figures/butterfly_tt.png)
 
