@@ -48,7 +48,7 @@ Write pulse too long
    Four stages at L = 1 um gave a 2.8 ns write pulse at ss_cold. Two stages at L = 0.7 um give 2.1 ns.
 
 Read wordline on past SAE
-   In the ``control`` bench the read wordline fell 0.31 ns after SAE at tt and 0.23 ns at ff_cold, so a read bitline ended near 0.35 V. The fall path was the slow one: the 0.84 um pull-ups of the predecoder's enable gates and of the wordline drivers' NAND gates each charge a large inverter, and took 0.15 and 0.22 ns where the rise took 0.13 and 0.12 ns. These pull-ups are now 2 um, and the enable inverters' nfets 2.5 um, so the wordline falls as fast as it rises. The read stop still comes from the second replica stage, so WLEN keeps the width that gave exactly one pulse per access at every corner. SAE now comes from SENSE through two more inverters, the first with a 0.42/1.2 um nfet, so that it fires as the wordline falls. In the ``read`` bench (schematic) the wordline is now 0.33 ns wide at tt (0.48 ns before), 0.24 ns at ff_cold and 0.51 ns at ss_hot, and SAE reaches 50% between 0.00 and 0.04 ns after the wordline's fall at the five locked corners. Every raised wordline of the ``pattern`` bench still reaches the supply at every corner, The ``control`` bench gives exactly one WLEN, SAE and wordline pulse per access at the five locked corners and the five crossings, with the wordline falling between 0.01 ns before and 0.06 ns after SAE, and the write pulse shortens from 1.28 to 1.10 ns at tt and from 0.91 to 0.77 ns at ff_cold.
+   In the ``control`` bench the read wordline fell 0.31 ns after SAE at tt and 0.23 ns at ff_cold, so a read bitline ended near 0.35 V. The fall path was the slow one: the 0.84 um pull-ups of the predecoder's enable gates and of the wordline drivers' NAND gates each charge a large inverter, and took 0.15 and 0.22 ns where the rise took 0.13 and 0.12 ns. These pull-ups are now 2 um, and the enable inverters' nfets 2.5 um, so the wordline falls as fast as it rises. The read stop still comes from the second replica stage, so WLEN keeps the width that gave exactly one pulse per access at every corner. SAE now comes from SENSE through two more inverters, the first with a 0.42/1.2 um nfet, so that it fires as the wordline falls. In the ``read`` bench (schematic) the wordline is now 0.33 ns wide at tt (0.48 ns before), 0.24 ns at ff_cold and 0.51 ns at ss_hot, and SAE reaches 50% between 0.00 and 0.04 ns after the wordline's fall at the five locked corners. Every raised wordline of the ``pattern`` bench still reaches the supply at every corner. The ``control`` bench gives exactly one WLEN, SAE and wordline pulse per access at the five locked corners and the five crossings, with the wordline falling between 0.01 ns before and 0.06 ns after SAE, and the write pulse shortens from 1.28 to 1.10 ns at tt and from 0.91 to 0.77 ns at ff_cold.
 
 WLB lag at fast corners
    The 0.3 to 0.5 ns lag of WLB in dependable writes comes from two long-channel inverters, whose delay spreads by about 2.2 times over the corners. The ``control`` bench measured 0.22 ns at ff_cold and 0.50 ns at ss_hot. The dependable writes of the ``pattern`` bench pass at every locked corner with this lag, but a lag that follows the bitline's fall would hold the plan's window everywhere.
