@@ -95,17 +95,15 @@ crossings: $(CROSSINGS:%=build/crossings/%.txt)
 build/crossings/%.txt: all
 	@mkdir -p $(@D)
 	@: > $@
-	@for bench in $(CROSSING_BENCHES); do \
+	@for run in $(CROSSING_BENCHES:%=purl_pair:%) column_slice:slice; do \
+	  config=$${run%%:*}; bench=$${run#*:}; \
 	  echo "crossings: $$bench at $*"; \
 	  samples=0; case " $(MISMATCH_BENCHES) " in *" $$bench "*) samples=30;; esac; \
-	  signoff sim signoff/purl_pair.toml $$bench --corner $* --samples $$samples --out $(@D)/$$bench.$* \
+	  signoff sim signoff/$$config.toml $$bench --corner $* --samples $$samples --out $(@D)/$$bench.$* \
 	    > $(@D)/$$bench.$*.log 2>&1 \
 	    && head -1 $(@D)/$$bench.$*.log >> $@ \
 	    || echo "$$bench $*: failed, see $(@D)/$$bench.$*.log" >> $@; \
 	done
-	@signoff sim signoff/column_slice.toml slice --corner $* --out $(@D)/slice.$* > $(@D)/slice.$*.log 2>&1 \
-	  && head -1 $(@D)/slice.$*.log >> $@ \
-	  || echo "slice $*: failed, see $(@D)/slice.$*.log" >> $@
 
 # draw the datasheet curves from the last signoff run
 RUNS := build/signoff/purl_pair/spec
