@@ -132,7 +132,7 @@ The schematics carry estimated wire loads as plain capacitors in ``spice/wires.s
 Crossings
 ---------
 
-These runs were made by hand with ``signoff sim``, outside CI, on the schematic. The pattern gave 0 errors at fs_hot and fs_cold (slow nMOS, fast pMOS, 1.62 V), the worst case for writes and for two-cell dependable writes. The read bench gave a split of 585 mV and an access of 1.28 ns at fs_hot, and 752 mV and 1.24 ns at fs_cold, so the weakest-cell corner keeps more than twice the planned 250 mV. The power bench gave 300.5 uW at ff_hot (ff, 1.98 V, 125 C), which no row bounds. The crossings sf_cold and ff_hot_low, and the block benches at the crossings, are not run yet.
+These runs were made by hand with ``signoff sim``, outside CI, on the schematic. The pattern gave 0 errors at fs_hot and fs_cold (slow nMOS, fast pMOS, 1.62 V), the worst case for writes and for two-cell dependable writes. The read bench gave a split of 585 mV and an access of 1.28 ns at fs_hot, and 752 mV and 1.24 ns at fs_cold, so the weakest-cell corner keeps more than twice the planned 250 mV. The power bench gave 300.5 uW at ff_hot (ff, 1.98 V, 125 C), which no row bounds. These runs came before the drawn slice; the crossings of the final circuit, every block's shortest bench at all five, are recorded under Review runs below.
 
 Drawn slice
 -----------
