@@ -94,11 +94,22 @@ half-select: netlists
 # each block's shortest bench once at the crossings, outside CI (make -j5 crossings runs the
 # corners side by side); a failed run is kept in the record
 CROSSINGS := fs_hot fs_cold ff_hot_low ff_hot sf_cold
-CROSSING_BENCHES := snm cell_write offset periphery control half_select read power
-MISMATCH_BENCHES := snm offset
+CROSSING_BENCHES := snm write offset periphery control half_select read power
+MISMATCH_BENCHES := snm write offset
 
-crossings: $(CROSSINGS:%=build/crossings/%.txt)
+# The pattern runs at the write-worst crossings as targets of their own, since each run takes
+# 20 to 30 CPU minutes and about 2.3 GB.
+PATTERN_CROSSINGS := fs_hot fs_cold
+
+crossings: $(CROSSINGS:%=build/crossings/%.txt) $(PATTERN_CROSSINGS:%=build/crossings/pattern/%.txt)
 	@cat $^
+
+build/crossings/pattern/%.txt: all
+	@mkdir -p $(@D)
+	@echo "crossings: pattern at $*"
+	@signoff sim signoff/purl_pair.toml pattern --corner $* --samples 0 --out $(@D)/$* > $(@D)/$*.log 2>&1 \
+	  && head -1 $(@D)/$*.log > $@ \
+	  || echo "pattern $*: failed, see $(@D)/$*.log" > $@
 
 build/crossings/%.txt: all
 	@mkdir -p $(@D)
@@ -113,8 +124,8 @@ build/crossings/%.txt: all
 	    || echo "$$bench $*: failed, see $(@D)/$$bench.$*.log" >> $@; \
 	done
 
-# march test of every word in both modes on the model at each locked corner, outside CI
-# (make -j5 march); a failed run is kept in the record
+# check of addressing and modes on the model, March C- and unequal rows A and B, with each locked
+# corner's parameters, outside CI (make -j5 march); a failed run is kept in the record
 LOCKED_CORNERS := tt ss_cold ss_hot ff_cold sf_hot
 
 march: $(LOCKED_CORNERS:%=build/march/%.txt)

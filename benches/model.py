@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure import model_fit  # noqa: E402
+from measure import model_fit, read_check, sequence, waveform  # noqa: E402
 
 ROOT = Path.cwd()
 SPICEINIT = """set num_threads=1
@@ -26,12 +26,12 @@ BLOCKS = {
                *[f"split{read}_mv" for read in range(1, 6)], *[f"delay{read}_ns" for read in range(1, 6)]],
     "cell": ["cell_current_ua", "dependable_current_ua"],
 }
-READ = ["access_ns", "split_mv"]
 MODEL = ["model.access_ns", "model.dependable_access_ns", "model.normal_split_mv", "model.dependable_split_mv",
          "model.read_errors", "model.violations"]
 SHORTEST_WINDOW_NS = 0.2
 
-MARCH = ["normal_failures", "dependable_failures", "reads", "conflicts", "violations", "failures"]
+MARCH = ["normal_failures", "dependable_failures", "reads", "conflicts", "violations", "failures",
+         "rule_checks", "rule_failures", "rule_conflicts"]
 
 # Loads of the other seven bits that the column run adds to its own: the odd columns' wordline
 # wire (6.2 fF) with 14 access gates of 0.8 fF, the SAE wire (8.5 fF) with seven sense amplifiers
@@ -40,9 +40,8 @@ OTHER_WORDLINE_FF = 6.2 + 14 * 0.8
 OTHER_SAE_FF = 8.5 + 7 * 3.0
 OTHER_PRE_N_FF = 8.5 + 14 * 2.0
 
-# The model senses when the split exceeds the offset. Each run is one mismatch-free sample, so
-# the model takes the specification's bound on the three-sigma offset.
-OFFSET_MV = 40.0
+# Ten offset samples at fixed seeds, about 5 s each, give the sigma to about a quarter.
+OFFSET_SEEDS = range(1, 11)
 
 
 def log(message):
@@ -56,10 +55,11 @@ def environment(name):
     return value
 
 
-def spice(folder, name, body):
+def spice(folder, name, body, ahead=""):
     """Run one deck of header, netlist and body, and return what it printed."""
     deck = folder / f"{name}.sp"
     deck.write_text(f"purl-pair model bench, {name}\n"
+                    f"{ahead}"
                     f".include {environment('SIGNOFF_HEADER')}\n"
                     f".include {environment('SIGNOFF_NETLIST')}\n"
                     f"{body}\n.end\n")
@@ -97,10 +97,36 @@ def drawn_loads():
 
 
 def transistor_read(folder):
-    """The read bench's deck on the whole macro."""
-    lines = (ROOT / "benches/read.sp").read_text().splitlines()[1:]
-    body = "\n".join(line for line in lines if line.strip().lower() != ".end")
-    return model_fit.printed(spice(folder, "read", body), READ)
+    """The read bench's deck on the whole macro, judged by the read bench's own check."""
+    spice(folder, "read", bench_deck("read"))
+    table = waveform.read_table(folder / "read.txt")
+    return read_check.judge(table, sequence.SEQUENCES["read"](), float(environment("SIGNOFF_VDD")))
+
+
+def bench_deck(name, *dropped):
+    """A bench's deck without its title, its end and the lines that start as one of dropped."""
+    lines = (ROOT / f"benches/{name}.sp").read_text().splitlines()[1:]
+    return "\n".join(line for line in lines
+                     if line.strip().lower() != ".end" and not line.strip().lower().startswith(dropped))
+
+
+def offset_samples(folder):
+    """Sense amplifier offset at each fixed seed, with the kit's mismatch models."""
+    # The header supplies the corner's supply. The deck's mc_mm_switch=1 follows the header's 0 and
+    # holds, because ngspice keeps the last .param of a name.
+    body = bench_deck("offset", ".param vdd")
+    samples = []
+    for seed in OFFSET_SEEDS:
+        # put the seed ahead of the header's seed=1, because ngspice keeps the first seed option
+        text = spice(folder, f"offset_seed{seed}", body, ahead=f".option seed={seed}\n")
+        samples.append(model_fit.printed(text, ["offset_mv"])["offset_mv"])
+    log("offset samples " + ", ".join(f"{sample:.2f}" for sample in samples) + " mV")
+    return samples
+
+
+def latch_window(folder):
+    """Setup and hold of the worst input latch."""
+    return model_fit.printed(spice(folder, "latch_timing", bench_deck("latch_timing")), ["setup_ns", "hold_ns"])
 
 
 def column_run(folder, control, drawn):
@@ -130,7 +156,7 @@ def column_run(folder, control, drawn):
     return column
 
 
-def parameters(control, column, cell, supply_v):
+def parameters(control, column, cell, supply_v, offset_mv, window):
     # bitline capacitance from the first slope of the split and the cell current at a full bitline
     slope = model_fit.slope_v_per_ns(column["normal_100_ns"], column["normal_300_ns"])
     capacitance = model_fit.bitline_ff(cell["cell_current_ua"], slope)
@@ -158,10 +184,12 @@ def parameters(control, column, cell, supply_v):
         "CELL_CURRENT_UA": normal_current,
         "DEPENDABLE_CURRENT_UA": linked_current,
         "BITLINE_FF": capacitance,
-        "OFFSET_MV": OFFSET_MV,
+        "OFFSET_MV": offset_mv,
         "OUTPUT_RISE_NS": output(column["split1_mv"], column["delay1_ns"]),
         "OUTPUT_FALL_NS": output(column["split2_mv"], column["delay2_ns"]),
         "REGENERATION_NS": regeneration_ns,
+        "SETUP_NS": window["setup_ns"],
+        "HOLD_NS": window["hold_ns"],
     }
 
 
@@ -194,11 +222,19 @@ def main():
     control = block(folder, "control", {f"drawn_{name}": 8 * value * 1e-15 for name, value in drawn.items()})
     column = column_run(folder, control, drawn)
     cell = block(folder, "cell")
-    values = parameters(control, column, cell, supply_v)
+
+    # offset at mean plus three sigma, and the latch window, at this corner
+    offset_mv = model_fit.three_sigma_bound(offset_samples(folder))
+    window = latch_window(folder)
+    values = parameters(control, column, cell, supply_v, offset_mv, window)
     for name, value in values.items():
         log(f"{name} = {value:.4g}")
+    print(f"offset_mv = {offset_mv:.2f}")
+    print(f"setup_ns = {window['setup_ns']:.4f}")
+    print(f"hold_ns = {window['hold_ns']:.4f}")
+    sys.stdout.flush()
 
-    # march test of every word in both modes, in place of the comparison
+    # addressing and mode check on the model, in place of the comparison
     if "--march" in sys.argv[1:]:
         march = icarus(folder, values, "march_tb", MARCH)
         for name in MARCH:

@@ -75,7 +75,12 @@ module pattern_controller #(
     output wire [16:0] outputs
 );
 
+    localparam int POWER_UP_EDGES = 3;
+
     logic       clk;
+    logic       sequencer_clock;
+    logic       power_up_clock = 1'b1;
+    logic       clock_risen = 1'b0;
     logic [7:0] Q;
     logic       rst_n;
     logic       valid;
@@ -96,12 +101,27 @@ module pattern_controller #(
     assign {clk, Q} = inputs;
     assign outputs = {EN, WE, A, D, PAIR, LINK};
 
+    // Give the sequencer falling edges at 2 and 22 ns, before CLK first rises at 30 ns
+    // A controller's clock runs while reset is held, and the sequencer needs two falling edges to take it.
+    initial begin
+        #2;
+        repeat (POWER_UP_EDGES) begin
+            power_up_clock = ~power_up_clock;
+            #10;
+        end
+    end
+
+    always @(posedge clk)
+        clock_risen = 1'b1;
+
+    assign sequencer_clock = clock_risen ? clk : power_up_clock;
+
     request_player #(.REQUESTS(REQUESTS)) player (
         .clk, .ready, .rst_n, .valid, .write, .address, .data, .mode_request
     );
 
     sequencer mode_sequencer (
-        .clk, .rst_n, .valid, .write, .address, .data, .ready, .mode_request, .mode_active,
+        .clk(sequencer_clock), .rst_n, .valid, .write, .address, .data, .ready, .mode_request, .mode_active,
         .read_data, .EN, .WE, .A, .D, .PAIR, .LINK, .Q
     );
 

@@ -8,11 +8,12 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# figure, top module, sources from the project root
+# figures, top module, sources from the project root
+# The reset test's failed checks add to the bench's, since both count under the one row.
 BENCHES = [
-    ("sequencer.failures", "sequencer_tb",
+    (["sequencer.failures"], "sequencer_tb",
      ["rtl/sequencer.sv", "model/purl_pair_model.sv", "benches/sequencer_tb.sv"]),
-    ("sequencer.unknown_outputs", "sequencer_reset_tb",
+    (["sequencer.unknown_outputs", "sequencer.failures"], "sequencer_reset_tb",
      ["rtl/sequencer.sv", "benches/sequencer_reset_tb.sv"]),
 ]
 
@@ -41,6 +42,19 @@ def result(name, returncode, text):
     return figure(text, name)
 
 
+def totals(outcomes):
+    """Each figure summed over the simulations that print it, or left out if one of them failed."""
+    sums = {}
+    failed = set()
+    for names, counts in outcomes:
+        for name in names:
+            if counts is None:
+                failed.add(name)
+            else:
+                sums[name] = sums.get(name, 0) + counts[name]
+    return {name: value for name, value in sums.items() if name not in failed}
+
+
 def run(command, folder):
     try:
         return subprocess.run(command, cwd=folder, capture_output=True, text=True)
@@ -48,7 +62,7 @@ def run(command, folder):
         raise BenchError(f"{command[0]} could not start: {error}") from error
 
 
-def simulate(name, top, sources, folder):
+def simulate(names, top, sources, folder):
     paths = [ROOT / source for source in sources]
     missing = [str(path) for path in paths if not path.is_file()]
     if missing:
@@ -69,23 +83,30 @@ def simulate(name, top, sources, folder):
     text = finished.stdout + finished.stderr
     (folder / f"{top}.log").write_text(text)
     for line in text.splitlines():
-        if not line.strip().startswith(name):
+        if not line.strip().startswith(tuple(names)):
             print(f"  {line}", file=sys.stderr)
-    return result(name, finished.returncode, finished.stdout)
+    return {name: result(name, finished.returncode, finished.stdout) for name in names}
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "sequencer").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     failed = False
-    for name, top, sources in BENCHES:
+    outcomes = []
+    for names, top, sources in BENCHES:
         try:
-            value = simulate(name, top, sources, folder)
+            counts = simulate(names, top, sources, folder)
         except BenchError as error:
             print(f"sequencer: {top}: {error}", file=sys.stderr)
             failed = True
-            continue
-        # Print under the figure's own name, the bench name being signoff's prefix
+            counts = None
+        else:
+            print(f"sequencer: {top}: " + ", ".join(f"{name} {value}" for name, value in counts.items()),
+                  file=sys.stderr)
+        outcomes.append((names, counts))
+
+    # Print under the figure's own name, the bench name being signoff's prefix
+    for name, value in totals(outcomes).items():
         print(f"{name.split('.', 1)[1]} = {value}")
     return 1 if failed else 0
 

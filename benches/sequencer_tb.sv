@@ -11,9 +11,12 @@ module sequencer_tb;
     localparam int COPY_STEPS = 32;
     localparam int PRINT_LIMIT = 30;
 
-    // Start the clock high so that a falling edge clears the pins before the macro
-    // first latches them
+    // Start the clock high and hold the macro's CLK low over the first cycle
+    // The reset held from time 0 reaches the pins at the sequencer's second falling edge, and the
+    // macro must not latch them unknown before then.
     logic       clk = 1'b1;
+    logic       macro_clock_on = 1'b0;
+    wire        macro_clk = clk && macro_clock_on;
     logic       rst_n = 1'b0;
     logic       valid = 1'b0;
     logic       write = 1'b0;
@@ -43,10 +46,16 @@ module sequencer_tb;
     );
 
     purl_pair_model macro (
-        .CLK(clk), .EN(EN), .WE(WE), .A(A), .D(D), .PAIR(PAIR), .LINK(LINK), .Q(Q)
+        .CLK(macro_clk), .EN(EN), .WE(WE), .A(A), .D(D), .PAIR(PAIR), .LINK(LINK), .Q(Q)
     );
 
     always #10 clk = ~clk;
+
+    // Pass CLK to the macro once the sequencer has taken the reset
+    initial begin
+        repeat (2) @(negedge clk);
+        macro_clock_on = 1'b1;
+    end
 
     // Count a check and report the first failures
     task automatic check(input logic condition, input string message);
@@ -66,6 +75,8 @@ module sequencer_tb;
 
     integer     edge_count = 0;
     integer     reset_edges = 0;
+    logic       reset_taken = 1'b0;
+    logic       reset_sampled = 1'b0;
     realtime    reset_fall = 0.0;
     logic       pair_last = 1'b0;
     logic       link_last = 1'b0;
@@ -181,7 +192,9 @@ module sequencer_tb;
                   $sformatf("read_data %h, expected %h", read_data, read_expected));
 
         // Check the handshake
-        if (reset_edges > 0 && edge_count > 1) begin
+        // The sequencer takes a reset at the second falling edge after rst_n falls, so a request
+        // held at the rising edge just after the fall is still taken, and its access completes.
+        if (reset_taken && edge_count > 1) begin
             check(ready === 1'b0 && mode_active === 1'b0, "ready or mode_active high under reset");
         end else if (edge_count > 1) begin
             check(ready !== 1'bx && mode_active !== 1'bx, "ready or mode_active unknown");
@@ -224,14 +237,14 @@ module sequencer_tb;
         if (EN === 1'b1) begin
             check(WE !== 1'bx && ^A !== 1'bx && PAIR !== 1'bx && LINK !== 1'bx,
                   "access with unknown WE, A, PAIR or LINK");
-            check(reset_edges < 2, "access launched under reset");
-            if (reset_edges == 1)
+            check(!reset_taken, "access launched under reset");
+            if (reset_edges > 0)
                 launched_at_reset = launched_at_reset + 1;
             if (taken.size() > 0)
                 controller_access(taken.pop_front());
             else if (copy_allowed && copy_matches())
                 copy_access();
-            else if (reset_edges == 1 && held_matches())
+            else if (reset_edges > 0 && held_matches())
                 controller_access({write, PAIR, address, data});
             else if (copy_allowed)
                 copy_access();
@@ -244,7 +257,7 @@ module sequencer_tb;
         taken.delete();
 
         // Check the pins under reset and forget the copy in progress
-        if (reset_edges >= 2) begin
+        if (reset_taken) begin
             check(EN === 1'b0 && PAIR === 1'b0 && LINK === 1'b0, "EN, PAIR or LINK high under reset");
             copy_allowed = 1'b0;
             copy_index = 0;
@@ -279,12 +292,18 @@ module sequencer_tb;
     always @(negedge rst_n)
         reset_fall = $realtime;
 
+    // Note a reset that the sequencer takes at this falling edge, rst_n being low at the one before
+    always @(negedge clk) begin
+        reset_taken = rst_n !== 1'b1 && reset_sampled;
+        reset_sampled = rst_n !== 1'b1;
+    end
+
     // Check the first falling edge under reset and the array after LINK rises
     always @(negedge clk) begin
         #1;
-        if (rst_n === 1'b0 && reset_fall < $realtime - 1.0)
+        if (reset_taken)
             check(EN === 1'b0 && PAIR === 1'b0 && LINK === 1'b0,
-                  "a falling edge under reset left EN, PAIR or LINK high");
+                  "a falling edge that took the reset left EN, PAIR or LINK high");
         if (cells_due) begin
             cells_due = 1'b0;
             check_cells("LINK up");

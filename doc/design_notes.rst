@@ -51,7 +51,7 @@ Read wordline on past SAE
    In the ``control`` bench the read wordline fell 0.31 ns after SAE at tt and 0.23 ns at ff_cold, so a read bitline ended near 0.35 V. The fall path was the slow one: the 0.84 um pull-ups of the predecoder's enable gates and of the wordline drivers' NAND gates each charge a large inverter, and took 0.15 and 0.22 ns where the rise took 0.13 and 0.12 ns. These pull-ups are now 2 um, and the enable inverters' nfets 2.5 um, so the wordline falls as fast as it rises. The read stop still comes from the second replica stage, so WLEN keeps the width that gave exactly one pulse per access at every corner. SAE now comes from SENSE through two more inverters, the first with a 0.42/1.2 um nfet, so that it fires as the wordline falls. In the ``read`` bench (schematic) the wordline is now 0.33 ns wide at tt (0.48 ns before), 0.24 ns at ff_cold and 0.51 ns at ss_hot, and SAE reaches 50% between 0.00 and 0.04 ns after the wordline's fall at the five locked corners. Every raised wordline of the ``pattern`` bench still reaches the supply at every corner. The ``control`` bench gives exactly one WLEN, SAE and wordline pulse per access at the five locked corners and the five crossings, with the wordline falling between 0.01 ns before and 0.06 ns after SAE, and the write pulse shortens from 1.28 to 1.10 ns at tt and from 0.91 to 0.77 ns at ff_cold.
 
 WLB lag at fast corners
-   The 0.3 to 0.5 ns lag of WLB in dependable writes comes from two long-channel inverters, whose delay spreads by about 2.2 times over the corners. The ``control`` bench measured 0.22 ns at ff_cold and 0.50 ns at ss_hot. The dependable writes of the ``pattern`` bench pass at every locked corner with this lag, but a lag that follows the bitline's fall would hold the plan's window everywhere.
+   The 0.3 to 0.5 ns lag of WLB in dependable writes comes from two long-channel inverters, whose delay spreads by about 2.2 times over the corners. With the final predecoder and drivers the ``control`` bench measured 0.240 ns at ff_cold, 0.354 ns at tt, 0.446 ns at sf_hot, 0.535 ns at ss_cold and 0.545 ns at ss_hot, with dependable write pulses of 0.77, 1.10, 1.38, 1.69 and 1.66 ns. The dependable writes of the ``pattern`` bench pass at every locked corner with this lag, but a lag that follows the bitline's fall would hold the plan's window everywhere.
 
 Macro
 -----
@@ -116,6 +116,9 @@ Measures in the control section
 Run time
    An 8-cycle slice of the pattern took 72 s at tt and 66 s at ss_cold, and the whole 146-cycle pattern 15 minutes at tt with other runs beside it. The KLU solver (``options = "klu"``) cut a ``read`` run from 108 s to 66 s, so every bench uses it. Decks keep ``tran`` steps of 0.1 to 0.2 ns, since the step is also ngspice's largest time step. On a slower machine the same 8-cycle slice took 256 s at tt, of which ngspice spent 183 s expanding the subcircuits and parameters of the kit's models, and the whole pattern took 23 minutes at tt alone and 28 to 43 minutes in a CI run, ff_cold the longest. A largest step of 1 ns rather than 0.2 ns saved only 5% of that slice (241 s), most of which was the model expansion, so the decks first kept 0.2 ns. The whole pattern, counted below, shows otherwise.
 
+Operating point at ff_cold
+   In the CI run of this revision the ``read`` bench took 17.5 minutes at ff_cold against 3.1 to 5.5 minutes at the other corners, for about the same number of time points, and the model bench's transistor read took as long again. The deck of the previous revision took 15.9 minutes there alone, so the cause is not the read check. Its operating point, with the array set by initial conditions, falls back to dynamic gmin stepping at ff_cold (and at ss_cold, where it costs about 2 minutes), and a run of its first 20 ns was still stepping 3 minutes after parsing. Neither ``itl1=500`` nor the default sparse solver in place of KLU avoided the stepping. This is not yet mended; it costs about 25 CPU minutes of every CI run.
+
 Pattern time points
    The ``pattern`` deck was run with a stop at every cycle and ``rusage`` printed at each (first macro, schematic, user time, with other runs beside it). With the 0.2 ns step, each cycle took 145 accepted and 12 rejected points and 665 Newton iterations at tt, and 160, 14 and 980 at ff_cold, and about 75 of the points of every cycle were steps of exactly 0.2 ns between the clock and input events. With ``tran 0.2n 2960n 0 5n`` a cycle takes 85 points and 490 iterations at tt and 95 points and 780 iterations at ff_cold, and the run 602 s instead of 917 s at tt and 1018 s instead of 1435 s at ff_cold. Both runs gave 0 errors at both corners, every Q sample equal, and the same lowest peak of a raised wordline (1.8025 V at tt, 1.9806 and 1.9801 V at ff_cold). No single wordline peak moved by more than 29 mV, and every check has a margin of at least 90 mV. Every pin corner is a breakpoint, so no input event can be stepped over.
 
@@ -133,6 +136,63 @@ Crossings
 ---------
 
 These runs were made by hand with ``signoff sim``, outside CI, on the schematic. The pattern gave 0 errors at fs_hot and fs_cold (slow nMOS, fast pMOS, 1.62 V), the worst case for writes and for two-cell dependable writes. The read bench gave a split of 585 mV and an access of 1.28 ns at fs_hot, and 752 mV and 1.24 ns at fs_cold, so the weakest-cell corner keeps more than twice the planned 250 mV. The power bench gave 300.5 uW at ff_hot (ff, 1.98 V, 125 C), which no row bounds. These runs came before the drawn slice; the crossings of the final circuit, every block's shortest bench at all five, are recorded under Review runs below.
+
+Write margin
+------------
+
+The ``write`` bench writes pair 0 of the drawn slice, extracted, through its own write driver and mux leg, with the odd column's precharge, mux leg and bitline wire beside it. The wordline pulse and the WLB lag come from the control path at the corner: the timing block, the predecoder, pair 0's wordline driver and the CTRL driver, with CLK through a kit buffer. The rest of the macro loads each control line as capacitance, the input charge of the leaves that it drives over the supply plus the drawn wiring of the other seven slices. Each sample makes four short runs from initial conditions (a write of 1 and of 0 into row A alone, then the same into the linked pair with PAIR and LINK high), and it prints the time from the wordline's 50% rise to the crossing of the storage nodes as a share of the wordline pulse, the worse direction of each mode. In dependable mode the time runs from WLA's rise to the later of the two cells' flips, over WLA's pulse. A run in which a wordline does not pulse, a cell does not flip, a flip is lost or a normal write disturbs row B exits with an error. The project's rows ``write_margin_normal`` and ``write_margin_dependable`` hold mean plus three sigma of 30 samples to at most 70% at fs_hot and fs_cold, the slow-nMOS, fast-pMOS crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Normal, mean plus three sigma (%)
+     - Dependable, mean plus three sigma (%)
+     - Wordline pulse (ns)
+     - WLB lag (ns)
+   * - fs_hot
+     - 22.4
+     - 44.6
+     - 1.39
+     - 0.450
+   * - fs_cold
+     - 20.2
+     - 40.4
+     - 1.37
+     - 0.420
+   * - tt
+     - 15.6
+     - 28.6
+     - 1.115
+     - 0.355
+   * - ss_cold
+     - 17.6
+     - 27.8
+     - 1.715
+     - 0.539
+   * - ss_hot
+     - 18.2
+     - 40.5
+     - 1.679
+     - 0.548
+   * - ff_cold
+     - 14.3
+     - 24.7
+     - 0.784
+     - 0.239
+   * - sf_hot
+     - 13.1
+     - 22.5
+     - 1.394
+     - 0.447
+
+The figures come from hand runs of ``signoff sim signoff/purl_pair.toml write`` with 30 samples at each corner (extracted slice, schematic control path). The worst samples were 20.9% (normal) and 44.0% (dependable) at fs_hot. At every corner but fs, cell B of a linked pair flips through the link 60 to 190 ps before WLB rises; at fs_hot it flips about 77 ps after WLB, so there the dependable figure is mostly the lag plus cell B's own write. A sample takes 10.7 to 13.5 CPU seconds, most of it in the 400 devices of the control path and the slice.
+
+Write bench too slow
+   The first deck loaded every line with real leaves, ran one 100 ns transient with a fixed 20 ps step and took 112 CPU seconds a sample. The other bits' loads became capacitors, the inputs sit at their rails for each write, and each write is its own 11 ns run.
+
+Wordline pulse short by 8%
+   With ngspice's default truncation tolerance the write bench gave a wordline pulse of 1.279 ns at tt against 1.386 ns with a 10 ps step. ``option trtol=1`` brings it within 0.6%. The option must come after ``reset``, which drops it, and with it placed before the pulse came out at 1.317 ns.
 
 Drawn slice
 -----------
@@ -155,7 +215,12 @@ Real-number model
 
 ``model/purl_pair_model.sv`` is the macro as an architect budgets it. A read raises its wordline ``WORDLINE_NS`` after the clock edge. The bitline split then grows as the cell current over the bitline capacitance and stops at the supply. At ``SENSE_ENABLE_NS`` the latch resolves if the split exceeds the offset, and Q follows after ``OUTPUT_RISE_NS`` or ``OUTPUT_FALL_NS`` plus ``REGENERATION_NS`` times ln(VDD / split). A dependable read uses the linked pair's current and the control path's dependable timing. The model marks both cells of a pair column unknown when LINK is high over unequal rows, or when a write raises both wordlines over unequal rows in the half-selected column, and it loses the whole array when an input moves inside the latch window.
 
-The ``model`` bench takes every parameter at the corner from three block runs (``benches/model/``). The control run holds the input latches, timing block, predecoder and drivers, with the leaf cells they drive as loads and the drawn slice's wiring of each line read from its extracted netlist. The column run is one bit of the word, the extracted slice beside an odd column, with its wordline and sense enable moved until they follow each other as in the control run. The cell run gives the current of one cell into a bitline held at the supply, and with the first slope of the split it gives the bitline capacitance. The cell current of the model is the mean over the window from wordline to sense enable, because the access device leaves saturation as the bitline falls. The model takes the specification's 40 mV bound as its offset, since each run is one sample without mismatch.
+The ``model`` bench takes every parameter at the corner from three block runs (``benches/model/``). The control run holds the input latches, timing block, predecoder and drivers, with the leaf cells they drive as loads and the drawn slice's wiring of each line read from its extracted netlist. The column run is one bit of the word, the extracted slice beside an odd column, with its wordline and sense enable moved until they follow each other as in the control run. The cell run gives the current of one cell into a bitline held at the supply, and with the first slope of the split it gives the bitline capacitance. The cell current of the model is the mean over the window from wordline to sense enable, because the access device leaves saturation as the bitline falls. The bench also runs the ``offset`` deck at ten fixed seeds with the kit's mismatch models and senses at the larger magnitude of mean plus or minus three sigma, and it runs the ``latch_timing`` deck for the input latches' setup and hold, so the offset and the latch window are the corner's too. At tt the offset is 24.4 mV and the window 0.192 ns of setup and -0.047 ns of hold; across the five locked corners the offset runs from 22.9 to 24.4 mV. Ten samples give the sigma to about a quarter, and the seeds are the bench's own, apart from signoff's 30 samples of the ``sa_offset`` row. These runs add 2.1 to 3.2 CPU minutes a corner.
+
+   Some values are still constants, each named in ``benches/model.py`` with its reason: the loads of the other seven bits that the column run adds to its own bit (``OTHER_WORDLINE_FF``, ``OTHER_SAE_FF`` and ``OTHER_PRE_N_FF``, estimated from the leaves and the drawn slice's wiring), the 0.2 ns window on which the bit is timed when the control path senses earlier than that, the ten seeds, and the 20 ns cycle. The model does not compare a write's time with the write pulse, so it cannot show a write failure; the ``write`` bench covers writes.
+
+Offset samples all alike
+   The first offset samples gave -9.5703 mV at seeds 1 and 2. ``set rndseed`` changes nothing here, because the header's ``.option seed=1`` sets the draw, and a later ``.option seed`` is ignored, since ngspice keeps the first one it reads. The seed option now goes ahead of the header. The offset deck's own ``.param vdd=1.8`` would also have overridden the corner's supply, since ngspice keeps the last ``.param`` of a name, so the bench drops that line and the header sets the supply. The same seed gives the same ten samples in separate runs.
 
 Split taken at the wrong window
    The first column run raised its wordline through a kit buffer and dropped it at a fixed time, while its sense enable, on a weaker buffer, rose 0.4 ns later. The wordline was off well before sense enable, and the model's split came out at 581 mV against 904 mV in the macro's read at tt. The column run now moves its sense enable and its wordline fall, in three runs, until they sit where the control run puts them (0.348 ns from wordline to sense enable, and the wordline falling 0.033 ns before sense enable at tt). The model's split at tt is now 873 mV.
@@ -199,9 +264,12 @@ Hand runs of ``signoff sim signoff/purl_pair.toml model`` at each corner, with t
      - 6.1
      - 773
 
-The planted sense-enable slip (``tests/faults/sae_ahead_of_wordline.patch``) takes the sense enable gate's input from GO, the start of the delay chain ahead of the wordline enable. In a hand run at tt with the slip applied to a copy, the control run put sense enable at 0.347 ns and the wordline at 0.517 ns, so the model's split at sense enable fell from 873 mV to 0 mV and its reads came out unknown, which fails ``model_split``. The macro's own read in that run still returned the right words with an access of 1.21 ns, so only the model's row catches this slip at tt.
+The planted sense-enable slip (``tests/faults/sae_ahead_of_wordline.patch``) takes the sense enable gate's input from GO, the start of the delay chain ahead of the wordline enable. In a hand run at tt with the slip applied to a copy, the control run put sense enable at 0.347 ns and the wordline at 0.517 ns, so the model's split at sense enable fell from 873 mV to 0 mV and its reads came out unknown, which fails ``model_split``. The macro's own read in that run did not return the right words. In the read of the all-ones word at 90 ns, SO and SO_N both dipped, every output rose through half supply to 1.79 V and then fell to 0, and the read bench's old measure, the first crossing after the edge, took that glitch for an access of 1.21 ns, the same as the good circuit's.
 
-``make -j5 march`` runs March C- on the model with each corner's parameters, over all 32 words in normal mode and, after entry by copying, over the 16 pair words in dependable mode (240 checked reads). Every corner gave 0 failures, 0 link conflicts and 0 latch-window violations.
+Read access timed on a glitch
+   The read bench measured access with ``meas`` from the clock edge to the first crossing of Q0 and Q7, and never looked at the word, so a read that glitched through half supply and settled wrong passed ``access_time``. The bench now writes its waveforms, and ``measure/read_check.py`` requires every bit of Q to hold the expected word at the next rising edge, times access to the last crossing of half supply before that edge on all eight bits, and fails a read in which a bit that must change never crosses. A wrong word voids the run, so neither ``access_time`` nor ``bitline_split`` can pass on it. The check is tested on the recorded slip (``tests/cases/read_sae_slip.txt``). A hand run of the read bench at tt with the slip applied to a copy gave ``wrong_bits = 8`` (all of the 90 ns read) and ``split_mv = -1.52``, and signoff reported both ``access_time`` and ``bitline_split`` as not measured, a failure of each. The good circuit gives 1.2102 ns and 903.29 mV at tt, as before.
+
+``make -j5 march`` is a check of addressing and modes on the model, not evidence at the corner: the model fails at a corner only when a split falls under the offset, and its splits stay far above it. It runs March C- over all 32 words in normal mode and, after entry by copying, over the 16 pair words in dependable mode, and then two backgrounds in which rows A and B of every pair differ in normal mode (row A zeros and row B ones, and a checkerboard across the pair), each written and read in normal mode, entered by the copy, read and written as pair words, and left. Two directed cases check the pair rules themselves: PAIR and LINK raised over unequal rows without the copy must lose every unequal column and keep every equal one, and a write with PAIR alone must lose the half-selected unequal columns and write the selected column in both rows. With each locked corner's parameters every corner gave 0 failures in 432 reads, 0 link conflicts and 0 latch-window violations in the correct sequences, and 0 failures in the 384 rule checks, which saw 96 conflicts as intended. A model that never loses unequal columns gave 128 rule failures, and a march that skips the copy gave 288 failures, where the solid backgrounds alone give none (both by hand, outside the project).
 
 Sequencer
 ---------
@@ -210,6 +278,13 @@ Sequencer
 
 Reset with no clock edge
    A bench that holds ``rst_n`` low from time 0 gives a reset synchroniser no edge, so the falling-edge pin registers, cleared only through it, stayed unknown at the first falling edge. ``rst_n`` now also gates the synchronised reset directly, so the first falling edge under reset lowers EN, PAIR and LINK in every case.
+
+Reset could split one falling edge
+   Each falling-edge pin register sampled ``rst_n`` through the synchronised reset on its own, so a fall of ``rst_n`` inside their setup window could keep EN and WE at their next values while some address and data bits cleared, and the macro would latch a word that nobody addressed. Now one falling-edge flop, ``reset_meta``, is the only one that samples the asynchronous fall, and the decision ``in_reset`` takes it at the next falling edge, after a whole cycle to settle, and clears every register of the sequencer at once. From the fall of ``rst_n`` the pins drop together just after the second falling edge (the third if the fall lands in the first flop's setup window). Release keeps its timing through the rising-edge synchroniser. A first pass let one flop sample ``rst_n`` directly and clear everything from its output, which removed the split but left a metastable decision driving some 30 asynchronous clears; a mutant of that kind fails the reset test in 8 of its 10 cases.
+
+   With a synchroniser ahead of the decision, the pins stay unknown until the sequencer's second falling edge under reset, and the pattern bench gave the sequencer only one falling edge before the macro's first rising edge at 30 ns. ``benches/pattern_controller.sv`` now clocks the sequencer alone from 2 ns (falling at 2 and 22 ns) until CLK first rises, as a controller's clock runs during reset. The request player still counts the macro's rising edges, so the schedule is unchanged. From about 3.9 to 23.9 ns the macro's pins other than EN sit at half supply, because the dac_bridge turns an unknown into half supply; they are at their reset values 6 ns before the first edge.
+
+   The reset test (``benches/sequencer_reset_tb.sv``) has ten more cases: ``rst_n`` falls 0.2 ns and 0.01 ns before, at, and 0.01 ns and 0.2 ns after a falling edge that relaunches a held write, in normal and in dependable mode. At every falling edge EN, WE, A, D, PAIR and LINK must all keep the write or all drop, they must drop at the expected edge and never before the fall, and no pin may change while CLK is high. Its failed checks count in ``sequencer.failures``. With the final sources it gave 0 mixed edges, with every case dropping at the second falling edge, and 0 unknown outputs.
 
 The ``sequencer`` bench (``benches/sequencer_tb.sv``) runs the sequencer around the model with a fixed seed: directed cases, random traffic with mode requests and writes held through entry and exit, and reset at every cycle of entry and of exit, early and late in the cycle. With the final sources it made 145,722 checks in 13,372 cycles, with 73 entries and 0 failures, and the model counted no latch-window violation. Twelve broken copies of the sequencer, kept outside the project, were run against it once; it caught eleven. The one it missed passes address[1] through in dependable mode, which the macro ignores anyway.
 
@@ -239,7 +314,7 @@ Input timing
         - -0.054
 
 Flow
-   ``flow/run.py`` runs the stock OpenROAD flow on sky130_fd_sc_hd with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries, a 20 ns clock and a 5% derate early and late on cells and nets. The macro's setup of 0.35 ns and hold of -0.03 ns, each widened by 0.5 ns of clock skew, are the output delays of EN to LINK, and Q arrives at the specification's 5 ns access plus skew. The flow's own KLayout DRC runs after routing, because the router does not check the npc.2 rule next to tie cells. The worst setup path runs from ``rst_n``, whose 30% input budget and the half cycle to the falling-edge registers leave 1.81 ns.
+   ``flow/run.py`` runs the stock OpenROAD flow on sky130_fd_sc_hd with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries, a 20 ns clock and a 5% derate early and late on cells and nets. The macro's setup of 0.35 ns and hold of -0.03 ns, each widened by 0.5 ns of clock skew, are the output delays of EN to LINK, and Q arrives at the specification's 5 ns access plus skew. The flow's own KLayout DRC runs after routing, because the router does not check the npc.2 rule next to tie cells. The fall of ``rst_n`` is a false path, since it may come at any time and only ``reset_meta`` samples it. Its rise keeps the 30% input budget and must meet the recovery and removal of the release synchroniser at the rising edge; one that misses them releases reset a cycle later. With the single reset decision the worst setup path no longer runs from ``rst_n``. It runs from ``valid``, with its 30% input budget, through a gate with nine loads into the launch register of a D pin, a half-cycle path, and leaves 0.955 ns in a hand run (1.814 ns before, from ``rst_n``). The hold slack is 0.214 ns, on the release synchroniser.
 
 Pattern through the sequencer
 -----------------------------
@@ -318,7 +393,7 @@ Cell ratio and link width (``make sweep-cell``)
    A link wider than about three pulldowns adds almost nothing, and a cell ratio of 2 takes the ss_cold gain to the edge of 1.25, as the plan expected. No point comes near the stretch aim of a 0.1 V lower zero-SNM supply: the gain stays at 3 to 11 mV, because below about 0.5 V the read SNM falls to the hold SNM in both modes.
 
 Half-selected linked pair (``make half-select``)
-   The ``half_select`` bench holds one linked pair at 1 on its BL side between floating precharged bitlines of 30 fF, raises WLA, and raises WLB 0.4 ns later, 0.22 ns later (the shortest lag that the wordline driver gives, at ff_cold) or together with it. It prints the peak of the '0' nodes at the corner's supply, then steps the supply down by 20 mV to 0.2 V. It runs at nominal devices, because signoff gives mismatch only to a bench with a row.
+   The ``half_select`` bench holds one linked pair at 1 on its BL side between floating precharged bitlines of 30 fF, raises WLA, and raises WLB 0.4 ns later, 0.22 ns later (the shortest lag that the wordline driver gave, at ff_cold, when this run was made; the final drivers give 0.24 ns) or together with it. It prints the peak of the '0' nodes at the corner's supply, then steps the supply down by 20 mV to 0.2 V. It runs at nominal devices, because signoff gives mismatch only to a bench with a row.
 
    .. list-table::
       :header-rows: 1
@@ -339,4 +414,9 @@ Half-selected linked pair (``make half-select``)
    The lag takes about a third off the disturb at sf_hot, the read-SNM corner. At ff_cold the 0.22 ns lag gives the same peak as 0.4 ns, because the peak there comes from cell A before WLB rises, so the lag is kept as it is. At nominal devices no pair flips at any supply, so the lowest-supply figure separates nothing; the disturb peak is the figure to compare.
 
 Crossings of the final circuit (``make -j5 crossings``)
-   Each block's shortest bench ran once at fs_hot, fs_cold, ff_hot_low, ff_hot and sf_cold with the extracted slice in place (``snm`` and ``offset`` with 30 samples). The slice bench gave 0 errors in 56 reads at all five. The read bench gave access of 0.97 to 1.55 ns (1.55 ns at fs_hot and sf_cold). The lowest normal-mode SNM sample was 144.6 mV at ff_hot, where the spread was also widest (sigma 30.4 mV), and the offset samples stayed within -13.5 to +15.4 mV. Power was 298.5 uW at ff_hot (1.98 V, 125 C), which no row bounds, and 136 to 180 uW at the others. One failure is kept: the ``periphery`` block bench found no write-time event at ff_hot, because its data line crossed the 0.2 V level before WEN reached half supply (ngspice reports the measure out of interval). Its cause in the bench is not yet isolated; the slice bench wrote and read every cell at that corner.
+   Each block's shortest bench ran once at fs_hot, fs_cold, ff_hot_low, ff_hot and sf_cold with the extracted slice in place (``snm`` and ``offset`` with 30 samples). The slice bench gave 0 errors in 56 reads at all five. The read bench gave access of 0.97 to 1.55 ns (1.55 ns at fs_hot and sf_cold). The lowest normal-mode SNM sample was 144.6 mV at ff_hot, where the spread was also widest (sigma 30.4 mV), and the offset samples stayed within -13.5 to +15.4 mV. Power was 298.5 uW at ff_hot (1.98 V, 125 C), which no row bounds, and 136 to 180 uW at the others. One failure was kept from that run: the ``periphery`` block bench found no write-time event at ff_hot.
+
+   The pattern now runs at fs_hot and fs_cold in ``make crossings`` as well, through the sequencer with its final reset, the extracted slice in place and nominal devices. It gave 0 data, wordline and CTRL errors in 80 reads at both, in 20 and 23 minutes of wall time run side by side.
+
+Periphery write never reached 0.2 V at ff_hot
+   The ``periphery`` bench stood two 0.42 um kit pfets, without junction areas, in for the pull-ups of the cells that a write overcomes, and held them on for the whole write, where a real cell's pull-up turns off as the cell flips. The write stack and those pfets settled at a fixed level, 0.208 V at ff_hot, just above the bench's 0.2 V target, so the measure found no event. The earlier reading of that failure, a data line that crossed 0.2 V before WEN reached half supply, was wrong. The bench's cells and its 1 um mux and driver stand-ins were not the design's either. The bench now holds two ``column`` instances (eight pairs of the project's cells with precharge and mux leg, and the bitline wire) with the write driver, sense amplifier and output latch and the drawn slice's data-line wiring, pair 0 linked so that each write overcomes two real cells, and each measure is bounded to its own event. It passes at the five locked corners and the five crossings; at ff_hot the writes take 0.215 and 0.205 ns, precharge 1.14 ns, the split is 815 mV and SAE to Q 0.22 and 0.19 ns (hand runs, 384 CPU seconds for all ten). The cell-write crossing bench, which also used bare devices, is replaced by the ``write`` bench.

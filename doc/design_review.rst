@@ -48,7 +48,7 @@ First review
    * - R7
      - A dependable write that raises WLA and WLB together gives the half-selected linked pairs only the normal ratio.
      - medium
-     - WLB rises 0.3 to 0.5 ns after WLA in dependable writes.
+     - WLB rises after WLA in dependable writes. The plan asked for 0.3 to 0.5 ns. The final drivers give 0.240 ns at ff_cold, 0.354 ns at tt, 0.446 ns at sf_hot, 0.535 ns at ss_cold and 0.545 ns at ss_hot (``control`` bench, schematic with estimated loads), so the lag leaves the planned window at both ends.
      - The predecoder's lag, measured by the ``control`` block bench, and the dependable writes of the ``pattern`` bench, which count wordline levels against the mode table. ``make half-select`` runs a half-selected linked pair with a lag of 0.4 ns, of 0.22 ns and none: the lag lowers the peak of the '0' nodes from 182 to 143 mV at ss_cold and from 264 to 172 mV at sf_hot, and no pair flipped down to 0.2 V at nominal devices (schematic, see the design notes).
    * - R8
      - The layout fault sat in a configuration that runs no LVS.
@@ -158,3 +158,58 @@ Review of the first macro
      - low
      - The slice configuration was written first with an empty layout key, and the slice bench was developed on the schematic.
      - ``column_slice`` configuration, row ``slice_function``.
+
+Review of the finished macro
+----------------------------
+
+The built macro, its benches, model, sequencer and documents were read, and four benches were run at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - With the sense enable slipped ahead of the wordline enable, the read of an all-ones word at tt glitches every output through half supply to 1.79 V and settles at 0, and ``access_time`` still read 1.21 ns, because the bench timed the first crossing and never looked at the word. The model's comparison reused that deck.
+     - high
+     - The read bench writes its waveforms, and ``measure/read_check.py`` requires every bit of Q to hold the expected word at the next rising edge and times access to the last crossing of half supply before it. A wrong word voids the run. The model bench judges its transistor read with the same check.
+     - ``tests/test_read_check.py``, with a glitch recorded from the slip (``tests/cases/read_sae_slip.txt``). By hand at tt with the slip applied: 8 wrong bits, split -1.52 mV, and both ``access_time`` and ``bitline_split`` failed as not measured.
+   * - W2
+     - The model sensed against the specification's 40 mV bound and took a fixed latch window, while its parameters were said to come from runs at the corner.
+     - medium
+     - The model bench runs the ``offset`` deck at ten fixed seeds and senses at mean plus three sigma, and runs ``latch_timing`` for the window. The remaining constants are named in ``benches/model.py`` and the datasheet with their reasons.
+     - The ``model`` bench's printed ``offset_mv``, ``setup_ns`` and ``hold_ns`` at every locked corner (22.9 to 24.4 mV; 0.141 to 0.342 ns of setup).
+   * - W3
+     - The march on the model could not fail at any corner, and its solid backgrounds kept rows A and B equal, so no pair rule ever acted.
+     - medium
+     - The march is called a check of addressing and modes. Backgrounds with unequal rows A and B run through entry and exit, and directed cases check the link and pair-write rules.
+     - ``make -j5 march``: 0 failures at all five corners' parameters, 384 rule checks passed. A model without the pair rules gave 128 rule failures, a march without the copy 288 failures (hand runs).
+   * - W4
+     - Writes at slow nMOS and fast pMOS had run only on the first cut, with nominal devices, before the write pulse was shortened and the drawn slice added bitline load.
+     - high
+     - A ``write`` bench writes one cell and a linked pair through the drawn write path, with the control path's pulse and WLB lag at the corner and 30 mismatch samples. The project's rows ``write_margin_normal`` and ``write_margin_dependable`` hold mean plus three sigma to at most 70% of the wordline pulse at fs_hot and fs_cold. The pattern runs at fs_hot and fs_cold in ``make crossings``.
+     - The write rows: 22.4% and 44.6% at fs_hot, 20.2% and 40.4% at fs_cold. By hand at the locked corners, at most 18.2% and 40.5%. The pattern at fs_hot and fs_cold with the final circuit, in the design notes.
+   * - W5
+     - The cell-write and periphery crossing benches used bare kit devices without junction areas and with sizes that are not the design's, and the periphery's failure at ff_hot was never isolated.
+     - medium
+     - The periphery bench holds the project's columns, write driver, sense amplifier and output latch; the ``write`` bench replaces the cell-write bench. The ff_hot failure came from the bench's stand-in pull-ups, held on through the write, which left the bitline at 0.208 V against a 0.2 V target.
+     - ``make crossings``; the periphery bench passes at the five locked corners and the five crossings.
+   * - W6
+     - The datasheet gave read_data from the rising edge after the read was taken, one cycle early.
+     - low
+     - The datasheet gives it from the second rising edge, as the sequencer loads it.
+     - The ``sequencer`` bench's scoreboard, which checks read_data at that edge.
+   * - W7
+     - The WLB lag in this table and the datasheet predated the final predecoder and drivers.
+     - low
+     - The ``control`` bench ran at the five locked corners: 0.240 to 0.545 ns. R7 and the datasheet's pin table now quote it.
+     - The ``control`` bench by hand, and the ``write`` bench, which prints the lag at every sample (0.239 to 0.548 ns).
+   * - W8
+     - Each falling-edge pin register sampled ``rst_n`` on its own, so a fall inside their setup window could keep EN and WE while some address and data bits cleared.
+     - medium
+     - One falling-edge flop samples the fall, and a second one takes the decision a cycle later and clears every register at once. The fall of ``rst_n`` is a false path in the flow's constraints, and the datasheet states what its rise must meet.
+     - The reset test's ten cases (``rst_n`` 0.2 and 0.01 ns before, at, and 0.01 and 0.2 ns after a falling edge during a write, both modes): 0 mixed edges and 0 unknown outputs; a decision flop without the synchroniser fails 8 of them.

@@ -46,3 +46,10 @@ set_input_delay -clock clk -max [expr {0.3 * $period}] $controller_inputs
 set_input_delay -clock clk -min 0.0 $controller_inputs
 set_output_delay -clock clk -max [expr {0.3 * $period}] $controller_outputs
 set_output_delay -clock clk -min 0.0 $controller_outputs
+
+# Leave the fall of rst_n untimed, since it may come at any time. It clears the release
+# synchroniser at once, and reset_meta is the one flop that may sample it changing.
+# Its rise keeps the input delay above and must meet the release synchroniser's recovery and
+# removal at the rising edge of clk, so that reset releases at a known rising edge. A rise that
+# misses them releases reset one cycle later.
+set_false_path -fall_from [get_ports rst_n]

@@ -108,3 +108,18 @@ def access_error_pct(model_ns, transistor_ns):
     if transistor_ns <= 0 or model_ns <= 0:
         raise ValueError(f"access times {model_ns} and {transistor_ns} ns must be positive")
     return 100 * abs(model_ns - transistor_ns) / transistor_ns
+
+
+def three_sigma_bound(samples):
+    """Larger magnitude of mean plus and mean minus three sigma, sigma of the samples with n - 1."""
+    values = list(samples)
+    if len(values) < 3:
+        raise ValueError(f"{len(values)} samples are too few for a sigma")
+    for value in values:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"sample {value!r} is not a finite number")
+    mean = sum(values) / len(values)
+    sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+    if sigma == 0:
+        raise ValueError(f"all {len(values)} samples are {values[0]}, so no mismatch reached them")
+    return max(abs(mean + 3 * sigma), abs(mean - 3 * sigma))

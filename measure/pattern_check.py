@@ -6,8 +6,6 @@ import sys
 
 from . import sequence, waveform
 
-HIGH_SHARE = 0.8
-LOW_SHARE = 0.2
 RAISED_SHARE = 0.5
 FULL_SHARE = 0.95
 
@@ -34,7 +32,7 @@ def data_errors(table, cycles, vdd):
         for bit in range(sequence.BITS):
             level = waveform.value_at(table, f"q{bit}", sequence.sample_ns(index) * 1e-9)
             wanted = (cycle.expected >> bit) & 1
-            errors += not (level > HIGH_SHARE * vdd if wanted else level < LOW_SHARE * vdd)
+            errors += not waveform.holds(level, wanted, vdd)
     return errors, reads
 
 
@@ -68,11 +66,16 @@ def check(table, cycles, vdd):
     return Errors(data, wordline_errors(table, cycles, vdd), ctrl_errors(table, cycles, vdd), reads)
 
 
+def expected_cycles():
+    """The cycles of the pattern entry that the stimulus was written from."""
+    return sequence.SEQUENCES["pattern"]()
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     path = os.path.join(folder, "pattern.txt")
     print(f"pattern: checking {path}", file=sys.stderr)
-    errors = check(waveform.read_table(path), sequence.pattern(), waveform.supply())
+    errors = check(waveform.read_table(path), expected_cycles(), waveform.supply())
     print(f"reads = {errors.reads}")
     print(f"data_errors = {errors.data}")
     print(f"wordline_errors = {errors.wordline}")

@@ -20,8 +20,8 @@ def corner_figures(runs):
     runs = Path(runs)
     figures = {"access": [], "model_access": [], "split": [], "model_split": []}
     for corner in CORNERS:
-        figures["access"].append(printed(runs / "read" / corner / "run.log", "access_ns"))
-        figures["split"].append(printed(runs / "read" / corner / "run.log", "split_mv"))
+        figures["access"].append(printed(runs / "read" / corner / "post.log", "access_ns"))
+        figures["split"].append(printed(runs / "read" / corner / "post.log", "split_mv"))
         figures["model_access"].append(printed(runs / "model" / corner / "command.log", "access_ns"))
         figures["model_split"].append(printed(runs / "model" / corner / "command.log", "split_mv"))
     return figures

@@ -170,8 +170,8 @@ def schedule(requests, contents=None):
 
 
 def pattern():
-    """The pattern's requests as the sequencer issues them."""
-    return schedule(pattern_requests())
+    """The pattern's requests as the sequencer issues them, from the same entry that the stimulus plays."""
+    return schedule(REQUESTS["pattern"]())
 
 
 READ_TARGET, READ_OTHER = 0b00000, 0b11100

@@ -5,9 +5,6 @@ import sys
 
 from . import slice_sequence, waveform
 
-HIGH_SHARE = 0.8
-LOW_SHARE = 0.2
-
 
 def errors(table, cycles, vdd):
     """Reads whose latched output is wrong or not at a rail at the sample time, and the number of reads."""
@@ -17,7 +14,7 @@ def errors(table, cycles, vdd):
             continue
         reads += 1
         level = waveform.value_at(table, "q", slice_sequence.sample_ns(index) * 1e-9)
-        wrong += not (level > HIGH_SHARE * vdd if cycle.expected else level < LOW_SHARE * vdd)
+        wrong += not waveform.holds(level, cycle.expected, vdd)
     return wrong, reads
 
 

@@ -6,6 +6,10 @@ import re
 
 import numpy
 
+# a read-back output counts as a bit within these shares of the supply
+HIGH_SHARE = 0.8
+LOW_SHARE = 0.2
+
 
 def name_of(column):
     """v(xdut.wl3) and xdut.wl3 name the same node."""
@@ -58,6 +62,11 @@ def span(table, name, start, stop):
     inside = values[(times > start) & (times < stop)]
     ends = [value_at(table, name, start), value_at(table, name, stop)]
     return float(min(inside.min(initial=math.inf), *ends)), float(max(inside.max(initial=-math.inf), *ends))
+
+
+def holds(level, bit, vdd):
+    """Whether a level stands at the rail of a bit."""
+    return level > HIGH_SHARE * vdd if bit else level < LOW_SHARE * vdd
 
 
 def supply():

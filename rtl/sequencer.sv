@@ -35,7 +35,9 @@ module sequencer (
     state_t     state_next;
     logic [4:0] step;
     logic [1:0] reset_sync;
-    logic       reset_n;
+    logic       reset_request;
+    logic       reset_meta;
+    logic       in_reset;
     logic       read_pending;
 
     // Release reset on a rising edge
@@ -46,10 +48,20 @@ module sequencer (
             reset_sync <= {reset_sync[0], 1'b1};
     end
 
-    // Gate rst_n in directly as well, so that a simulation holding rst_n low from
-    // time 0, whose synchroniser clear sees no edge, still clears the pins at the
-    // first falling edge.
-    assign reset_n = rst_n && reset_sync[1];
+    // Request reset while rst_n is low or not yet synchronised
+    // rst_n enters here as well as through the synchroniser, so that a simulation holding it low
+    // from time 0, whose synchroniser clear sees no edge, still requests reset.
+    assign reset_request = !(rst_n && reset_sync[1]);
+
+    // Decide the reset at one falling edge for the whole sequencer
+    // Only reset_meta samples the asynchronous fall of rst_n, and it has a whole cycle to settle
+    // before in_reset takes it, since in_reset's input stays low while reset_meta is low. in_reset
+    // also takes the request so that both release at the same falling edge, the request falling
+    // only after a rising edge.
+    always_ff @(negedge clk) begin
+        reset_meta <= reset_request;
+        in_reset   <= reset_meta && reset_request;
+    end
 
     // Choose the next mode step
     always_comb begin
@@ -67,8 +79,8 @@ module sequencer (
     end
 
     // Advance the mode steps and the copy count
-    always_ff @(posedge clk or negedge reset_n) begin
-        if (!reset_n) begin
+    always_ff @(posedge clk or posedge in_reset) begin
+        if (in_reset) begin
             state       <= NORMAL;
             step        <= '0;
             ready       <= 1'b0;
@@ -82,10 +94,12 @@ module sequencer (
     end
 
     // Launch the macro pins on the falling edge
-    // Reset clears these registers only at a falling edge, so an access already
-    // launched keeps its pins through the rising edge that latches it.
-    always_ff @(negedge clk) begin
-        if (!reset_n) begin
+    // Reset clears these registers just after the falling edge at which in_reset rises. That is the
+    // second falling edge after rst_n falls, or the third if the fall lands in the first one's setup
+    // window, so the pins drop one to two clock periods after rst_n. An access already launched
+    // keeps its pins through the rising edge that latches it.
+    always_ff @(negedge clk or posedge in_reset) begin
+        if (in_reset) begin
             EN           <= 1'b0;
             WE           <= 1'b0;
             A            <= '0;
@@ -133,8 +147,8 @@ module sequencer (
     end
 
     // Hold the last controller read
-    always_ff @(negedge clk or negedge reset_n) begin
-        if (!reset_n)
+    always_ff @(negedge clk or posedge in_reset) begin
+        if (in_reset)
             read_data <= '0;
         else if (read_pending)
             read_data <= Q;

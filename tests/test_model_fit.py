@@ -99,3 +99,29 @@ def test_access_error_in_both_directions():
     assert model_fit.access_error_pct(2.0, 1.0) == pytest.approx(100.0)
     with pytest.raises(ValueError):
         model_fit.access_error_pct(1.0, 0.0)
+
+
+def test_three_sigma_bound_of_known_samples():
+    # mean 3, sigma with n - 1 of sqrt(2.5)
+    assert model_fit.three_sigma_bound([1.0, 2.0, 3.0, 4.0, 5.0]) == pytest.approx(3 + 3 * math.sqrt(2.5))
+    assert model_fit.three_sigma_bound([-1.0, 1.0, -1.0, 1.0]) == pytest.approx(3 * math.sqrt(4 / 3))
+
+
+def test_three_sigma_bound_takes_the_far_side_of_either_sign():
+    positive = [2.0, 6.0, 4.0, 8.0, 0.0]
+    negative = [-value for value in positive]
+    expected = 4 + 3 * math.sqrt(10)
+    assert model_fit.three_sigma_bound(positive) == pytest.approx(expected)
+    assert model_fit.three_sigma_bound(negative) == pytest.approx(expected)
+    assert model_fit.three_sigma_bound(reversed(positive)) == pytest.approx(expected)
+
+
+def test_three_sigma_bound_fails_on_garbled_or_equal_samples():
+    with pytest.raises(ValueError, match="too few"):
+        model_fit.three_sigma_bound([1.0, 2.0])
+    with pytest.raises(ValueError, match="not a finite"):
+        model_fit.three_sigma_bound([1.0, float("nan"), 2.0])
+    with pytest.raises(ValueError, match="not a finite"):
+        model_fit.three_sigma_bound([1.0, "2.0", 3.0])
+    with pytest.raises(ValueError, match="no mismatch"):
+        model_fit.three_sigma_bound([-9.57, -9.57, -9.57, -9.57])

@@ -14,7 +14,7 @@ SOURCES = [ROOT / "benches/pattern_controller.sv", ROOT / "rtl/sequencer.sv",
 
 
 def simulate(listing_text, folder, cycles):
-    """Pins at every rising edge, Q at every falling edge, and the model's complaints."""
+    """Pins before the first rising edge and at every one, Q at every falling edge, and the model's complaints."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             pytest.fail(f"{tool} is not installed")
@@ -36,10 +36,12 @@ def simulate(listing_text, folder, cycles):
 
 
 def read_log(text):
-    edges, outputs, complaints = [], {}, None
+    start, edges, outputs, complaints = None, [], {}, None
     for line in text.splitlines():
         words = line.split()
-        if words[0] == "pins":
+        if words[0] == "start":
+            start = words[2:]
+        elif words[0] == "pins":
             edges.append((int(words[1]), words[2:]))
         elif words[0] == "q":
             outputs[int(words[1])] = words[2]
@@ -49,7 +51,9 @@ def read_log(text):
             raise ValueError(f"unread line {line!r}")
     if complaints is None:
         raise ValueError("the log has no end")
-    return edges, outputs, complaints
+    if start is None:
+        raise ValueError("the log has no pins before the first rising edge")
+    return start, edges, outputs, complaints
 
 
 def expected_pins(cycle):
@@ -74,9 +78,11 @@ def compare(cycles, edges, outputs):
 
 def test_sequencer_issues_the_pattern_schedule(tmp_path):
     cycles = sequence.pattern()
-    edges, outputs, complaints = simulate(stimulus.request_list(sequence.pattern_requests()), tmp_path, len(cycles))
+    start, edges, outputs, complaints = simulate(stimulus.request_list(sequence.pattern_requests()), tmp_path,
+                                                 len(cycles))
     assert complaints == (0, 0), "the model saw latch-window violations or linked conflicts"
     assert compare(cycles, edges, outputs) == []
+    assert start == expected_pins(cycles[0]), "the pins were not reset 5 ns before the first rising edge"
 
 
 def test_entry_and_exit_schedule(tmp_path):
@@ -90,7 +96,7 @@ def test_entry_and_exit_schedule(tmp_path):
         contents.apply(word)
     requests = [sequence.Request(True, word.address, word.data) for word in words] + requests
     cycles = sequence.schedule(requests)
-    edges, outputs, complaints = simulate(stimulus.request_list(requests), tmp_path, len(cycles))
+    _, edges, outputs, complaints = simulate(stimulus.request_list(requests), tmp_path, len(cycles))
     assert complaints == (0, 0)
     assert compare(cycles, edges, outputs) == []
     reads = [cycle.expected for cycle in cycles if cycle.read and not cycle.pair]
@@ -99,14 +105,14 @@ def test_entry_and_exit_schedule(tmp_path):
 
 def test_schedule_with_a_shifted_cycle_fails(tmp_path):
     cycles = sequence.pattern()
-    edges, outputs, _ = simulate(stimulus.request_list(sequence.pattern_requests()), tmp_path, len(cycles))
+    _, edges, outputs, _ = simulate(stimulus.request_list(sequence.pattern_requests()), tmp_path, len(cycles))
     late = [cycles[0], *cycles[:-1]]
     assert len(compare(late, edges, outputs)) > 100
 
 
 def test_copy_data_wrong_fails(tmp_path):
     cycles = sequence.pattern()
-    edges, outputs, _ = simulate(stimulus.request_list(sequence.pattern_requests()), tmp_path, len(cycles))
+    _, edges, outputs, _ = simulate(stimulus.request_list(sequence.pattern_requests()), tmp_path, len(cycles))
     index = next(i for i, cycle in enumerate(cycles) if cycle.write and cycle.data == 0xFF and not cycle.pair and i > 70)
     cycles[index] = sequence.Cycle(True, True, cycles[index].address, 0x00)
     assert [entry[0] for entry in compare(cycles, edges, outputs)] == [index]
@@ -120,3 +126,12 @@ def test_garbled_request_list_fails(tmp_path):
 def test_empty_request_list_fails(tmp_path):
     with pytest.raises(RuntimeError, match="request player"):
         simulate("", tmp_path, 4)
+
+
+def test_log_without_pins_before_the_first_edge_fails():
+    print("reading a log that lacks the pins before the first rising edge, then one with them unknown")
+    body = "pins 30000 0 0 00000 00000000 0 0\nq 40000 xxxxxxxx\nviolations 0 conflicts 0\n"
+    with pytest.raises(ValueError, match="before the first rising edge"):
+        read_log(body)
+    start, _, _, _ = read_log("start 25000 x x xxxxx xxxxxxxx x x\n" + body)
+    assert start != expected_pins(sequence.Cycle(enable=False))

@@ -12,7 +12,7 @@ def write_runs(root, skip=None):
         read.mkdir(parents=True)
         model.mkdir(parents=True)
         if corner != skip:
-            (read / "run.log").write_text(f"access_ns = {1.0 + index / 10}\nsplit_mv = {900 - 10 * index}\n")
+            (read / "post.log").write_text(f"access_ns = {1.0 + index / 10}\nsplit_mv = {900 - 10 * index}\n")
         (model / "command.log").write_text(f"model: progress\naccess_ns = {1.05 + index / 10:.4f}\n"
                                            f"split_mv = {880 - 10 * index}\n")
 

@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from measure import sequence, stimulus
+from measure import pattern_check, sequence, stimulus
 
 
 def pwl_points(text, pin):
@@ -158,3 +158,16 @@ def test_read_and_power_keep_every_pin(tmp_path):
         sources = [line.split()[0] for line in output.read_text().splitlines() if line.startswith("v")]
         assert sources == [f"v{pin.lower()}_source" for pin in stimulus.PINS]
         assert not (tmp_path / f"{name}_requests.memh").exists()
+
+
+def test_checker_and_stimulus_follow_one_request_entry(tmp_path, monkeypatch):
+    short = [sequence.Request(True, 5, 0x3c), sequence.Request(False, 5)]
+    monkeypatch.setitem(sequence.REQUESTS, "pattern", lambda: short)
+    output = tmp_path / "pattern_stim.spice"
+    stimulus.main(["pattern", str(output)])
+    assert (tmp_path / "pattern_requests.memh").read_text().split() == ["453c", "0500"]
+    cycles = pattern_check.expected_cycles()
+    assert cycles == sequence.schedule(short)
+    assert cycles[-1].read and cycles[-1].expected == 0x3c
+    stop = re.search(r"(?m)^\.csparam stop_time=(\S+)n$", output.read_text())
+    assert float(stop[1]) == sequence.edge_ns(len(cycles)) + sequence.PERIOD_NS / 2

@@ -38,6 +38,12 @@ module pattern_schedule_tb #(
 
     initial log = $fopen(PINS, "w");
 
+    // log the pins that the sequencer's reset has set 5 ns before the first rising edge
+    initial begin
+        #25;
+        $fdisplay(log, "start %0t %b %b %b %b %b %b", $time, EN, WE, A, D, PAIR, LINK);
+    end
+
     // log the pins that each rising edge latches, and Q at the falling edge after it
     always @(posedge clk)
         $fdisplay(log, "pins %0t %b %b %b %b %b %b", $time, EN, WE, A, D, PAIR, LINK);

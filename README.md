@@ -31,23 +31,26 @@ The fresh-clone `.ci/run` of the final sources ended in SIGNOFF PASS for both co
 | Row | Limit | Result | Worst corner | Source |
 |---|---|---|---|---|
 | Pattern bit errors, both modes (`function_tt`, `bit_errors`) | 0 bits | 0 at each of the five corners | all | extracted slice, through the sequencer |
-| Read access, clock edge to latched output | at most 5 ns | 1.77 ns (1.74 ns at ss_hot) | ss_cold | extracted slice |
-| Bitline split at sense enable | at least 100 mV | 709.8 mV (822 to 1016 mV elsewhere) | ss_hot | extracted slice |
+| Read access, clock edge to latched output, every word checked at the next edge | at most 5 ns | 1.77 ns (1.74 ns at ss_hot) | ss_cold | extracted slice |
+| Bitline split at sense enable | at least 100 mV | 709.8 mV (803 to 1013 mV elsewhere) | ss_hot | extracted slice |
 | Average power at 50 MHz, alternating reads and writes | at most 200 uW | 176.2 uW | tt | extracted slice |
 | Sense amplifier offset, mean plus and minus three sigma | within 40 mV | -20.1 to +22.2 mV | tt | schematic |
 | Normal-mode read SNM, mean minus three sigma | at least 50 mV | 108.9 mV | sf_hot | schematic |
 | Dependable-mode read SNM, mean minus three sigma | at least 1.25 times normal | 1.39 times normal (344.6 mV) | ss_cold | schematic |
 | Supply where read SNM reaches zero (stretch) | gain aim 0.1 V | 0.454 V normal, 0.431 V dependable; the aim is not met | ss_cold | schematic |
 | Model access against the transistors (`model_agreement`) | within 15% | 6.1% (0.9 to 2.7% elsewhere) | sf_hot | model and extracted slice |
+| Model offset and latch window, from the corner's own runs | none | 22.9 to 24.4 mV, setup 0.141 to 0.342 ns | | schematic, ten fixed seeds |
 | Model split at sense enable (`model_split`, project row) | at least 100 mV | 873.1 mV | tt | model |
-| Sequencer bench and reset test | 0 failures, 0 unknown outputs | 0 and 0 | | logic, Icarus |
-| Sequencer flow on sky130_fd_sc_hd, slow and fast, 5% derate | 0 violations, no negative slack | 0 violations, setup slack 1.814 ns, hold slack 0.212 ns | | OpenROAD |
+| Sequencer bench and reset test, with reset at every phase of a falling edge | 0 failures, 0 unknown outputs | 0 and 0 | | logic, Icarus |
+| Sequencer flow on sky130_fd_sc_hd, slow and fast, 5% derate | 0 violations, no negative slack | 0 violations, setup slack 0.955 ns, hold slack 0.214 ns | | OpenROAD |
+| Normal-mode write, wordline rise to flip as a share of the pulse, mean plus three sigma (`write_margin_normal`, project row) | at most 70% | 22.4% | fs_hot | extracted slice, schematic control path |
+| Dependable-mode write of a linked pair, the same (`write_margin_dependable`, project row) | at most 70% | 44.6% | fs_hot | extracted slice, schematic control path |
 
-The four planted faults were caught: the bitcell with its pulldown and access widths swapped by `read_snm_normal_sf_hot` (21.8 mV), the sense enable taken ahead of the wordline enable by `model_split` (0 mV), the sequencer raising LINK with the last copy write by `sequencer_bench` (536 failed checks), and a sense-amplifier latch nfet narrowed in the layout by LVS in column_slice.
+The four planted faults were caught: the bitcell with its pulldown and access widths swapped by `read_snm_normal_sf_hot` (21.8 mV), the sense enable taken ahead of the wordline enable by `model_split` (0 mV), the sequencer raising LINK with the last copy write by `sequencer_bench` (548 failed checks), and a sense-amplifier latch nfet narrowed in the layout by LVS in column_slice.
 
-Runs outside CI are make targets, recorded in `doc/design_notes.rst`: `make -j5 crossings` (each block's shortest bench at fs_hot, fs_cold, ff_hot_low, ff_hot and sf_cold), `make sweep-cell` (cell ratio and link width), `make half-select` (a half-selected linked pair during dependable writes), `make -j5 march` (March C- on the model, both modes, every locked corner; 0 failures) and `make -j3 latch-timing` (input setup and hold at every locked corner; at most 0.342 ns and -0.031 ns).
+Runs outside CI are make targets, recorded in `doc/design_notes.rst`: `make -j5 crossings` (each block's shortest bench at fs_hot, fs_cold, ff_hot_low, ff_hot and sf_cold, and the pattern at fs_hot and fs_cold; 0 pattern errors), `make sweep-cell` (cell ratio and link width), `make half-select` (a half-selected linked pair during dependable writes), `make -j5 march` (a check of addressing and modes on the model: March C- and backgrounds with unequal rows A and B, both modes, with each locked corner's parameters; 0 failures) and `make -j3 latch-timing` (input setup and hold at every locked corner; at most 0.342 ns and -0.031 ns).
 
-The whole `.ci/run` on a fresh clone of the final sources, under `/usr/bin/time -v` with an empty HOME, took 29 minutes 29 seconds of wall time on 8 cores and 150 CPU minutes (8,848 s user, 130 s system), with a largest resident size of 2.27 GB. Two earlier fresh-clone runs of the same circuit and benches, before the last clean-up of the model's test benches and the documentation, took 32 minutes 57 seconds (166 CPU minutes) and 29 minutes 12 seconds (152 CPU minutes) and gave the same figures. By the times of their run folders, the five single-threaded pattern runs took 14.8 to 16.6 minutes each and 25.5 at ff_cold, under half of the bench's 60, and the five model runs 2.3 to 5.8 minutes, a transistor read included.
+The whole `.ci/run` on a fresh clone of the final sources, under `/usr/bin/time -v` with an empty HOME, took 1 hour 4 minutes 54 seconds of wall time on 8 cores and 348 CPU minutes (20,665 s user, 228 s system), with a largest resident size of 2.27 GB. An earlier fresh-clone run of the same circuit and benches, before the pattern and read limits were raised, took 1 hour 0 minutes 36 seconds and 312 CPU minutes and gave the same figures. That is over the 200 CPU minutes that the project aims at, and a 2-core machine of this speed would need about 180 minutes for it, over CI's 120. By the times of their run folders in the final run the benches took, in minutes: pattern 164 (28.5 to 30.8 a corner, 45.5 at ff_cold), model 59 (8.8 to 11.0 a corner, 20.6 at ff_cold), read 38 (3.3 to 5.8 a corner, 21.5 at ff_cold), offset 22, vmin 19, write 14, snm 7, power 5, flow 3, the sequencer under a minute, the three faults 11 and column_slice 3. The write bench and the model's offset samples and latch window are what this revision adds, about 25 of those minutes. The rest is the earlier benches, which ran 1.7 to 2 times as long as in the last run on the previous machine (150 CPU minutes, the pattern 14.8 to 16.6 minutes a corner and 25.5 at ff_cold) for the same number of time points, and the read at ff_cold, whose operating point, with the array set by initial conditions, falls back to dynamic gmin stepping (a hand run of its first 20 ns was still stepping 3 minutes after parsing), so it takes 17.5 to 21.5 minutes against at most 5.8 elsewhere, in the read bench and again in the model's read. The read deck of the previous revision took 15.9 minutes there on this machine too, so the read check did not cause it. The pattern at ff_cold ran past half of its old 60-minute limit and the read at ff_cold past half of the default 30. The final run had them at 90 and 40 minutes, and at 45.5 and 21.5 minutes both still came just past half, so the limits are now 100 and 50 minutes, a change made after that run that moves no figure.
 
 ![Butterflies of one cell at tt, from the snm bench](doc/figures/butterfly_tt.png)
 

@@ -14,7 +14,7 @@ Every figure below names the run that made it and says whether it comes from the
 | A[4:0] | in | A[0] column in the bit, A[1] row in the pair (ignored while PAIR is high), A[4:2] pair |
 | D[7:0] | in | Write data |
 | Q[7:0] | out | Data of the last read, held through writes and idle cycles |
-| PAIR | in | Dependable addressing: a write raises both wordlines of the pair, WLB 0.22 ns (ff_cold) to 0.50 ns (ss_hot) after WLA, and a read raises WLA only |
+| PAIR | in | Dependable addressing: a write raises both wordlines of the pair, WLB 0.24 ns (ff_cold) to 0.55 ns (ss_hot) after WLA, and a read raises WLA only |
 | LINK | in | Raises CTRL on every pair and links the two cells of each column |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
@@ -40,15 +40,15 @@ Two wordlines of a pair must never rise over rows that hold unequal data, and LI
 | ready | out | High in a cycle in which a request is taken. Low from a mode request until the mode has changed |
 | mode_request | in | 1 asks for dependable mode, 0 for normal mode |
 | mode_active | out | 1 while the macro is in dependable mode |
-| read_data[7:0] | out | Data of your last read, held until your next read |
+| read_data[7:0] | out | Data of your last read, valid from the second rising edge after the read was taken and held until your next read |
 | EN, WE, A, D, PAIR, LINK | out | To the macro's pins |
 | Q[7:0] | in | From the macro |
 
-A request is taken at the falling edge of a cycle in which ready is high, so your valid, write, address and data must be stable from half a cycle after the rising edge. read_data holds the word from the rising edge after the read was taken until your next read. ready is registered, so it is still high in the cycle in which mode_request rises, and an access that you present in that cycle is taken in the old mode.
+A request is taken at the falling edge of a cycle in which ready is high, so your valid, write, address and data must be stable from half a cycle after the rising edge. read_data is loaded at the falling edge after the macro latched the read, so you can take it from the second rising edge after the request was taken, and it holds until your next read. ready is registered, so it is still high in the cycle in which mode_request rises, and an access that you present in that cycle is taken in the old mode.
 
 To enter dependable mode, raise mode_request and keep it high. The sequencer finishes the access in flight, drops ready, reads each row A word and writes it to its row B word (16 reads and 16 writes, 32 cycles), then spends one cycle with EN low in which PAIR and LINK rise together. mode_active and ready rise in the next cycle. Entry takes 34 cycles, 680 ns at 50 MHz. It overwrites every row B word (A[1] = 1) with its row A word, so the 16 row B words of normal mode are lost, and the dependable words start with the data of the row A words. In dependable mode address[1] is ignored, so a write to a row B address writes the pair word. To leave, lower mode_request. The sequencer spends one cycle with EN low in which PAIR and LINK fall, and rows A and B then hold the same data. A request that you hold through either change is taken once the new mode has begun, and the copy reads never change read_data.
 
-Reset reaches the pins only through the falling-edge registers, so an access already launched completes, and the first falling edge under reset lowers EN, PAIR and LINK. A reset in the middle of entry leaves the macro in normal mode, which is safe because rows A and B are then used separately. The row A words are intact, and each row B word already copied holds its row A word.
+rst_n may fall at any time. One falling-edge flop samples the fall, and a second one, a cycle later, takes the decision and clears every register of the sequencer at once, so EN, WE, A, D, PAIR and LINK all drop together just after the second falling edge after rst_n falls (the third if the fall lands in the first flop's setup window), one to two cycles. An access launched before then completes. The rise of rst_n must meet the recovery and removal of the release synchroniser against the rising edge of clk, and ready then rises at the third rising edge after it; a rise that misses them releases reset one cycle later. At power-up with rst_n held low the pins are unknown until the sequencer's second falling edge and hold their reset values from then on, so clock the sequencer for at least two cycles under reset before the macro's first rising edge. A reset in the middle of entry leaves the macro in normal mode, which is safe because rows A and B are then used separately. The row A words are intact, and each row B word already copied holds its row A word.
 
 ## Timing
 
@@ -62,11 +62,27 @@ All timing is at 50 MHz (20 ns cycle), with the reference edge the 50% point of 
 | ff_cold | ff, 1.98 V, -40 C | 0.86 | 0.141 | -0.031 |
 | sf_hot | sf, 1.62 V, 125 C | 1.50 | 0.246 | -0.054 |
 
-Read access runs from the clock edge to Q at half supply, the worst of four reads that toggle Q, from the `read` bench on the extracted slice in the sign-off run. The specification bounds it at 5 ns at the slow corner. Setup and hold are the worst over all 17 inputs and both data edges, from `make latch-timing` on the schematic: an input must be stable from 0.35 ns before the rising edge to the edge itself at every corner. The sequencer gives half a cycle on each side. The cycle is 20 ns in every bench, and no shorter cycle has been run.
+Read access runs from the clock edge to the last crossing of half supply by any bit of Q before the next edge, the worst of three reads that toggle every bit, from the `read` bench on the extracted slice in the sign-off run. A read counts only if Q holds the expected word at the next rising edge, so a glitch that ends on the wrong word fails it. The specification bounds it at 5 ns at the slow corner. Setup and hold are the worst over all 17 inputs and both data edges, from `make latch-timing` on the schematic: an input must be stable from 0.35 ns before the rising edge to the edge itself at every corner. The sequencer gives half a cycle on each side. The cycle is 20 ns in every bench, and no shorter cycle has been run.
 
 ## Power
 
 Average power at 50 MHz with alternating reads and writes of changing words is 176.2 uW at tt, 1.8 V and 27 C (`power` bench, extracted slice), against the specification's 200 uW. At ff, 1.98 V and 125 C the same bench gave 298.5 uW in a hand run with the extracted slice (`make -j5 crossings`), which no row bounds.
+
+## Write margin
+
+A write must flip its cell well inside the wordline pulse that the control path gives. The `write` bench writes one cell in normal mode and a linked pair in dependable mode, both directions, through the drawn write path (extracted slice, its write driver and mux leg) with the control path's pulse and WLB lag at the corner, and gives the time from the wordline's 50% rise to the flip of the storage nodes as a share of the pulse. The figures are mean plus three sigma of 30 mismatch samples. The project holds them to at most 70% at fs_hot and fs_cold (slow nMOS and fast pMOS at 1.62 V), the write-worst skew, in the sign-off run; the locked corners come from a hand run of the same bench.
+
+| Corner | Normal write (%) | Dependable write (%) | Wordline pulse (ns) | WLB lag (ns) |
+|---|---|---|---|---|
+| fs_hot | 22.4 | 44.6 | 1.39 | 0.450 |
+| fs_cold | 20.2 | 40.4 | 1.37 | 0.420 |
+| tt | 15.6 | 28.6 | 1.12 | 0.355 |
+| ss_cold | 17.6 | 27.8 | 1.72 | 0.539 |
+| ss_hot | 18.2 | 40.5 | 1.68 | 0.548 |
+| ff_cold | 14.3 | 24.7 | 0.78 | 0.239 |
+| sf_hot | 13.1 | 22.5 | 1.39 | 0.447 |
+
+In dependable mode cell B usually follows cell A through the link before WLB rises, so the figure is the later of the two cells' flips. The pattern also runs at fs_hot and fs_cold, through the sequencer with nominal devices, with 0 errors (`make crossings`).
 
 ## Read margins
 
@@ -82,7 +98,7 @@ Read SNM is the largest square of the butterfly, with the loops broken, taken on
 
 The specification asks for at least 50 mV in normal mode at the worst corner and at least 1.25 times that in dependable mode at the same corner. The supply at which the read SNM reaches zero, mean plus three sigma of 30 samples at ss_cold, is 0.454 V in normal mode and 0.431 V in dependable mode (`vmin` bench, schematic). The specification's stretch aim of a 100 mV lower supply in dependable mode is not met, because below about 0.5 V the read SNM falls to the hold SNM in both modes.
 
-The sense amplifier's input offset, mean plus and minus three sigma of 30 samples, lies within -20.1 to +22.2 mV at every corner, the widest at tt (`offset` bench, schematic), within the specification's 40 mV. The bitline split at sense enable is at least 709.8 mV, at ss_hot, and reaches 1015.7 mV at ff_cold (`read` bench, extracted slice).
+The sense amplifier's input offset, mean plus and minus three sigma of 30 samples, lies within -20.1 to +22.2 mV at every corner, the widest at tt (`offset` bench, schematic), within the specification's 40 mV. The bitline split at sense enable is at least 709.8 mV, at ss_hot, and reaches 1012.9 mV at ff_cold (`read` bench, extracted slice).
 
 ## Corners and results
 
@@ -100,13 +116,15 @@ All results below come from the sign-off run of `.ci/run` on a fresh clone of th
 | Model access against transistors | within 15% | 6.1% | sf_hot | model and extracted slice |
 | Model split at sense enable, tt | at least 100 mV | 873.1 mV | tt | model |
 | Sequencer bench, reset test | 0 failures, 0 unknown outputs | 0 and 0 | one run | logic, Icarus |
-| Sequencer flow, sky130_fd_sc_hd | 0 violations, no negative slack | 0 violations, setup 1.814 ns, hold 0.212 ns | slow and fast together | OpenROAD |
+| Sequencer flow, sky130_fd_sc_hd | 0 violations, no negative slack | 0 violations, setup 0.955 ns, hold 0.214 ns | slow and fast together | OpenROAD |
+| Normal-mode write, share of the wordline pulse, mean plus three sigma (project row) | at most 70% | 22.4% | fs_hot | extracted slice, schematic control path |
+| Dependable-mode write of a linked pair, the same (project row) | at most 70% | 44.6% | fs_hot | extracted slice, schematic control path |
 
 The locked corners are tt (1.8 V, 27 C), ss at 1.62 V and both -40 and 125 C, ff at 1.98 V and -40 C, and sf (fast nMOS, slow pMOS) at 1.62 V and 125 C, the read-SNM corner. Every block's shortest bench also ran once at fs_hot, fs_cold, ff_hot_low, ff_hot and sf_cold (`make -j5 crossings`, recorded in the design notes).
 
 ## The model
 
-`model/purl_pair_model.sv` is a real-number SystemVerilog model of the macro for timing budgets and logic benches. A read raises its wordline after `WORDLINE_NS`, the bitline split grows as the cell current over the bitline capacitance and stops at the supply, the latch resolves at `SENSE_ENABLE_NS` if the split exceeds the offset, and Q follows after the output delay of its edge plus a regeneration term. The model marks both cells of a pair column unknown when LINK is high over unequal rows or a write raises both wordlines over them, and loses every word when an input moves inside the latch window. The `model` bench takes every parameter at the corner from block runs on the extracted slice and compares the model's read access with the macro's. In the sign-off run the model's access came within 0.9% (ss_cold) to 6.1% (sf_hot) of the transistors', and its split at sense enable within 9% of the `read` bench's at every corner (650 against 710 mV at ss_hot, 873 against 904 mV at tt). A march test of every word in both modes on the model (`make -j5 march`, a hand run outside CI) gave 0 failures at all five corners.
+`model/purl_pair_model.sv` is a real-number SystemVerilog model of the macro for timing budgets and logic benches. A read raises its wordline after `WORDLINE_NS`, the bitline split grows as the cell current over the bitline capacitance and stops at the supply, the latch resolves at `SENSE_ENABLE_NS` if the split exceeds the offset, and Q follows after the output delay of its edge plus a regeneration term. The model marks both cells of a pair column unknown when LINK is high over unequal rows or a write raises both wordlines over them, and loses every word when an input moves inside the latch window. The `model` bench takes every parameter at the corner from block runs on the extracted slice and compares the model's read access with the macro's. In the sign-off run the model's access came within 0.9% (ss_cold) to 6.1% (sf_hot) of the transistors', and its split at sense enable within 9% of the `read` bench's at every corner (650 against 710 mV at ss_hot, 873 against 904 mV at tt). The `model` bench also runs ten fixed-seed mismatch samples of the sense amplifier and senses at the offset's mean plus three sigma (22.9 to 24.4 mV across the locked corners), and it takes the latch window from the `latch_timing` deck at the corner. A few values are constants, each named in `benches/model.py` with its reason: the loads of the other seven bits in the column run, estimated from the leaves and the drawn slice's wiring; the 0.2 ns window on which the bit is timed when the control path senses earlier; the ten offset seeds; and the 20 ns cycle. The logic benches run the model with its default offset of 40 mV and window of 0.35 and 0.05 ns. The model does not time writes against the write pulse, so it cannot show a write failure. `make -j5 march`, a hand run outside CI, is a check of addressing and modes on the model, not evidence at the corner, since the model's splits stay far above its offset: March C- over every word in both modes and two backgrounds with unequal rows A and B through entry and exit gave 0 failures at all five corners' parameters, and its directed checks of the link and pair-write rules passed.
 
 ## Layout
 
