@@ -71,7 +71,7 @@ def simulate(names, top, sources, folder):
     # Compile
     image = folder / f"{top}.vvp"
     print(f"sequencer: compiling {top}", file=sys.stderr)
-    compiled = run(["iverilog", "-g2012", "-Wall", "-s", top, "-o", str(image)]
+    compiled = run(["iverilog", "-g2012", "-Wall", "-I", str(ROOT / "benches"), "-s", top, "-o", str(image)]
                    + [str(path) for path in paths], folder)
     sys.stderr.write(compiled.stdout + compiled.stderr)
     if compiled.returncode != 0:

@@ -62,15 +62,7 @@ module sequencer_reset_tb;
 
     always #10 clk = ~clk;
 
-    // Count a check and report the first failures
-    task automatic check(input logic condition, input string message);
-        checks = checks + 1;
-        if (condition !== 1'b1) begin
-            failures = failures + 1;
-            if (failures <= PRINT_LIMIT)
-                $display("FAIL at %0.2f ns: %s", $realtime, message);
-        end
-    endtask
+    `include "check_task.svh"
 
     // Mark every output that holds an X or Z bit
     task automatic sample;

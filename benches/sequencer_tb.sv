@@ -57,15 +57,7 @@ module sequencer_tb;
         macro_clock_on = 1'b1;
     end
 
-    // Count a check and report the first failures
-    task automatic check(input logic condition, input string message);
-        checks = checks + 1;
-        if (condition !== 1'b1) begin
-            failures = failures + 1;
-            if (failures <= PRINT_LIMIT)
-                $display("FAIL at %0.1f ns: %s", $realtime, message);
-        end
-    endtask
+    `include "check_task.svh"
 
     // Scoreboard of the 32 words as the controller addresses them
     logic [7:0] word [0:31];
