@@ -117,12 +117,16 @@ Run time
    An 8-cycle slice of the pattern took 72 s at tt and 66 s at ss_cold, and the whole 146-cycle pattern 15 minutes at tt with other runs beside it. The KLU solver (``options = "klu"``) cut a ``read`` run from 108 s to 66 s, so every bench uses it. Decks keep ``tran`` steps of 0.1 to 0.2 ns, since the step is also ngspice's largest time step. On a slower machine the same 8-cycle slice took 256 s at tt, of which ngspice spent 183 s expanding the subcircuits and parameters of the kit's models, and the whole pattern took 23 minutes at tt alone and 28 to 43 minutes in a CI run, ff_cold the longest. A largest step of 1 ns rather than 0.2 ns saved only 5% of that slice (241 s), most of which was the model expansion, so the decks first kept 0.2 ns. The whole pattern, counted below, shows otherwise.
 
 Operating point at ff_cold
-   In the CI run of this revision the ``read`` bench took 17.5 minutes at ff_cold against 3.1 to 5.5 minutes at the other corners, for about the same number of time points, and the model bench's transistor read took as long again. The deck of the previous revision took 15.9 minutes there alone, so the cause is not the read check. Its operating point, with the array set by initial conditions, falls back to dynamic gmin stepping at ff_cold (and at ss_cold, where it costs about 2 minutes), and a run of its first 20 ns was still stepping 3 minutes after parsing. Neither ``itl1=500`` nor the default sparse solver in place of KLU avoided the stepping. This is not yet mended; it costs about 25 CPU minutes of every CI run.
+   In one CI run the ``read`` bench took 17.5 minutes at ff_cold against 3.1 to 5.5 minutes at the other corners, and the model bench's transistor read took as long again. Its operating point, with the array set by initial conditions, falls back to dynamic gmin stepping at ff_cold (and at ss_cold), and neither ``itl1=500`` nor the default sparse solver in place of KLU avoided the stepping. On a later machine the stepping completes within the first minute. There a hand run of the read at ff_cold (``signoff sim ... read --corner ff_cold``) took 268 s of user time with 1,521 accepted time points, and in the following fresh-clone CI run the read took 5.8 minutes at ff_cold and 1.5 to 1.9 at the other corners, every bench 1.7 to 2.4 times faster than in the earlier run. The earlier 17.5 minutes were the earlier machine's, not a fault of the deck. A hand run with both storage nodes of every cell set by ``.ic`` (1,024 in place of 512) went through the same gmin stepping and was no faster, so the bench keeps one node a cell.
+
+   The parse of a macro deck is short when ngspice skips its model checks, as signoff's start-up file asks (``ng_nomodcheck``): about 8 s of subcircuit and parameter expansion for the pattern deck. A deck run by hand without that file spends about 170 s there checking the parameters of every expanded model.
 
 Pattern time points
    The ``pattern`` deck was run with a stop at every cycle and ``rusage`` printed at each (first macro, schematic, user time, with other runs beside it). With the 0.2 ns step, each cycle took 145 accepted and 12 rejected points and 665 Newton iterations at tt, and 160, 14 and 980 at ff_cold, and about 75 of the points of every cycle were steps of exactly 0.2 ns between the clock and input events. With ``tran 0.2n 2960n 0 5n`` a cycle takes 85 points and 490 iterations at tt and 95 points and 780 iterations at ff_cold, and the run 602 s instead of 917 s at tt and 1018 s instead of 1435 s at ff_cold. Both runs gave 0 errors at both corners, every Q sample equal, and the same lowest peak of a raised wordline (1.8025 V at tt, 1.9806 and 1.9801 V at ff_cold). No single wordline peak moved by more than 29 mV, and every check has a margin of at least 90 mV. Every pin corner is a breakpoint, so no input event can be stepped over.
 
    ff_cold costs more than tt because Newton needs about 8 iterations a point there against 6 at tt, mostly in the first nanosecond of each access, and not because it takes more points. A probe that saved every node through two reads at ff_cold found points that alternate from one to the next, the ringing of the trapezoidal rule, on CLKN of the 17 input latches, on the stack nodes of the SAE gate and on two decoder nodes. Removing it did not help: a 450 ns read took 19,856 iterations with the trapezoidal rule, 20,831 with ``method=gear`` and 21,352 with ``xmu=0.4``, and ``itl4`` of 20 or 50 changed nothing, so the decks keep ngspice's defaults. Over the first 40 cycles at ff_cold the extracted slice took as many points and iterations as the schematic, and about 15% more time.
+
+   The first 400 ns of the pattern at tt (1,596 points, 7,886 iterations with the defaults) were run again with one option changed each. ``method=gear`` took 2,309 points and 10,777 iterations, ``bypass=1`` and ``noopiter`` changed nothing, ``abstol=1e-10`` and ``vntol=1e-4`` changed nothing, and ``reltol=2e-3`` took 1,279 points and about 10% less time. ``chgtol=1e-13`` halved the points (801) and removed almost every rejected step, but that charge tolerance is larger than the charge of a cell's storage node (about 2 fF at 1.8 V), so it would stop the step control from seeing those nodes at all. The decks keep the defaults. The whole pattern at ff_cold took 16,432 points (2,979 rejected) and 116,299 iterations, about 7 a point against 5 at tt, in 1,354 s of transient analysis.
 
 Array contents by initial conditions
    The ``read`` bench sets every cell by ``.ic`` (without ``uic``) instead of writing its column first, so it runs 130 ns rather than 450 ns. One node a cell is set: ngspice spends about 0.24 s of matrix loading on 512 ``.ic`` nodes in every iteration of the operating point (206 s against 7 s for 863 iterations at ff_cold), and at ff_cold the operating point needs about 1,000 iterations of gmin stepping. With one node a cell the bench takes 69 to 95 s at four corners and 280 s at ff_cold, with the extracted slice. The figures match the written column: 992.0 against 992.4 mV of split and 1.1659 against 1.1660 ns at tt, and 1105.7 against 1105.8 mV at ff_cold (schematic). The even column's storage nodes carry the extracted slice's flattened names (``xcolumn_xpair0_qa``), so a run with ``--schematic`` needs ``python3 -m measure.stimulus read FILE --schematic``, and a name that does not exist stops ngspice with an error. ``.nodeset`` does not serve, because the gmin stepping forgets it and the cells come out of the operating point at 0.85 V. The ``pattern`` and ``power`` benches write every cell that they read and keep no ``.ic``, since each ``.ic`` would cost minutes of operating point at ff_cold.

@@ -50,7 +50,7 @@ The four planted faults were caught: the bitcell with its pulldown and access wi
 
 Runs outside CI are make targets, recorded in `doc/design_notes.rst`: `make -j5 crossings` (each block's shortest bench at fs_hot, fs_cold, ff_hot_low, ff_hot and sf_cold, and the pattern at fs_hot and fs_cold; 0 pattern errors), `make sweep-cell` (cell ratio and link width), `make half-select` (a half-selected linked pair during dependable writes), `make -j5 march` (a check of addressing and modes on the model: March C- and backgrounds with unequal rows A and B, both modes, with each locked corner's parameters; 0 failures) and `make -j3 latch-timing` (input setup and hold at every locked corner; at most 0.342 ns and -0.031 ns).
 
-The whole `.ci/run` on a fresh clone of the final sources, under `/usr/bin/time -v` with an empty HOME, took 1 hour 4 minutes 54 seconds of wall time on 8 cores and 348 CPU minutes (20,665 s user, 228 s system), with a largest resident size of 2.27 GB. An earlier fresh-clone run of the same circuit and benches, before the pattern and read limits were raised, took 1 hour 0 minutes 36 seconds and 312 CPU minutes and gave the same figures. That is over the 200 CPU minutes that the project aims at, and a 2-core machine of this speed would need about 180 minutes for it, over CI's 120. By the times of their run folders in the final run the benches took, in minutes: pattern 164 (28.5 to 30.8 a corner, 45.5 at ff_cold), model 59 (8.8 to 11.0 a corner, 20.6 at ff_cold), read 38 (3.3 to 5.8 a corner, 21.5 at ff_cold), offset 22, vmin 19, write 14, snm 7, power 5, flow 3, the sequencer under a minute, the three faults 11 and column_slice 3. The write bench and the model's offset samples and latch window are what this revision adds, about 25 of those minutes. The rest is the earlier benches, which ran 1.7 to 2 times as long as in the last run on the previous machine (150 CPU minutes, the pattern 14.8 to 16.6 minutes a corner and 25.5 at ff_cold) for the same number of time points, and the read at ff_cold, whose operating point, with the array set by initial conditions, falls back to dynamic gmin stepping (a hand run of its first 20 ns was still stepping 3 minutes after parsing), so it takes 17.5 to 21.5 minutes against at most 5.8 elsewhere, in the read bench and again in the model's read. The read deck of the previous revision took 15.9 minutes there on this machine too, so the read check did not cause it. The pattern at ff_cold ran past half of its old 60-minute limit and the read at ff_cold past half of the default 30. The final run had them at 90 and 40 minutes, and at 45.5 and 21.5 minutes both still came just past half, so the limits are now 100 and 50 minutes, a change made after that run that moves no figure.
+The whole `.ci/run` on a fresh clone of the final sources, under `/usr/bin/time -v` with an empty HOME, took 32 minutes 15 seconds of wall time on 8 cores and 151 CPU minutes (8,945 s user, 143 s system), with a largest resident size of 2.27 GB, against the project's aim of 200 CPU minutes. By the times of their run folders the benches took, in minutes: pattern 88 (14.2 to 16.5 a corner, 27.1 at ff_cold), model 23 (3.2 to 4.0 a corner, 8.3 at ff_cold), read 12.6 (1.5 to 1.9 a corner, 5.8 at ff_cold), vmin 8.3, offset 8.1, write 5.3, power 3.2, snm 2.7, flow 1.7, the sequencer under a minute and the three faults 9.3. No bench came near half its limit (the pattern's 27.1 of 100 minutes at ff_cold, the read's 5.8 of 50). The previous fresh-clone run of the same circuit and benches, on a slower machine, took 348 CPU minutes and 1 hour 5 minutes of wall time. Every bench ran 1.7 to 2.4 times as long there for the same number of time points, so this figure depends on the machine. The pattern at ff_cold is the longest run because Newton needs about 7 iterations a time point there (a hand run of its deck: 16,432 points, 116,299 iterations, 1,354 s of transient analysis) against about 5 at tt (see the design notes).
 
 ![Butterflies of one cell at tt, from the snm bench](doc/figures/butterfly_tt.png)
 
