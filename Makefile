@@ -6,11 +6,12 @@ CELLS := bitcell7t precharge colmux_leg write_driver sense_amp output_latch \
          input_latch predecoder wl_driver ctrl_driver timing
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 STIMULI := build/benches/pattern_stim.spice build/benches/read_stim.spice build/benches/power_stim.spice \
+           build/benches/macro_stim.spice \
            build/benches/pattern_controller.vvp
 
-.PHONY: all netlists stimuli slice layout test check demo plots sweep-cell half-select crossings march latch-timing clean
+.PHONY: all netlists stimuli slice layout tiles test check demo plots sweep-cell half-select crossings march latch-timing clean
 
-all: netlists stimuli slice layout
+all: netlists stimuli slice layout tiles
 
 netlists: $(NETLISTS)
 
@@ -25,7 +26,7 @@ stimuli: $(STIMULI)
 # the slice's schematic in one file, and the leaves that its bench adds
 SLICE_LEAVES := bitcell7t precharge colmux_leg write_driver sense_amp
 SLICE_LEVELS := spice/pair.spice spice/column.spice spice/column_slice.spice
-UNCOMMENT := sed -n -e 's/^\*\*\.subckt /.subckt /p' -e 's/^\*\*\.ends/.ends/p' -e '/^[xXmM+]/p'
+UNCOMMENT := sed -n -e 's/^\*\*\.subckt /.subckt /p' -e 's/^\*\*\.ends/.ends/p' -e '/^[xXmM+]/p' -e 's/^\*+ /+ /p'
 
 slice: build/slice/column_slice.spice build/slice/bench_leaves.spice build/benches/slice_stim.spice
 
@@ -43,18 +44,61 @@ build/benches/slice_stim.spice: measure/slice_sequence.py
 	@mkdir -p $(@D)
 	$(PYTHON) -m measure.slice_sequence $@
 
-# draw the slice
-layout: build/layout/column_slice.gds
+# draw the slice and the macro's tiles
+TILES := column_slice bit_tile row_periphery control output_latches
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-build/layout/column_slice.gds: layout/column_slice.tcl
+layout: $(TILES:%=build/layout/%.gds) build/layout/purl_pair.gds
+
+build/layout/column_slice.gds: layout/column_slice.tcl layout/cell.tcl layout/slice.tcl
+build/layout/bit_tile.gds: layout/bit.tcl layout/cell.tcl layout/slice.tcl
+build/layout/row_periphery.gds: layout/row_periphery.tcl
+build/layout/control.gds: layout/control.tcl layout/output_latches.tcl
+build/layout/output_latches.gds: layout/output_latches.tcl
+
+# the top reads the tiles' GDS and writes the macro's abstract beside its own
+build/layout/purl_pair.gds: layout/purl_pair.tcl layout/bit.tcl layout/cell.tcl layout/slice.tcl \
+                            $(filter-out build/layout/column_slice.gds,$(TILES:%=build/layout/%.gds))
+
+build/layout/%.gds:
 	@mkdir -p $(@D)
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< < /dev/null
-	@test -s $@ || { echo "$@: magic wrote no layout"; exit 1; }
+	$(MAGIC) $< < /dev/null > $(@D)/$*.log 2>&1 || { cat $(@D)/$*.log; exit 1; }
+	@test -s $@ || { echo "$@: magic wrote no layout"; cat $(@D)/$*.log; exit 1; }
 
-# picture the slice layout
-layout-png: build/layout/column_slice.gds
-	$(PYTHON_EXE) layout/png.py $< doc/figures/column_slice.png
-	$(PYTHON_EXE) layout/png.py $< doc/figures/column_slice_detail.png detail
+# each tile's schematic in one file, the leaves first
+leaves = $(foreach leaf,$(1),build/xschem/$(leaf).spice)
+TILE_INPUTS_bit_tile := $(call leaves,$(SLICE_LEAVES)) $(SLICE_LEVELS) spice/bit_tile.spice
+TILE_INPUTS_row_periphery := $(call leaves,predecoder wl_driver ctrl_driver) spice/row_periphery.spice
+TILE_INPUTS_control := $(call leaves,input_latch timing) spice/control.spice
+TILE_INPUTS_output_latches := $(call leaves,output_latch) spice/output_latches.spice
+
+# the whole macro's schematic for the drawn top, without the estimated wire loads that the drawn
+# layout carries itself
+MACRO_LEAVES := $(call leaves,$(CELLS))
+MACRO_LEVELS := spice/pair.spice spice/column.spice spice/column_slice.spice spice/bit.spice spice/bit_tile.spice \
+                spice/control.spice spice/row_periphery.spice spice/output_latches.spice spice/purl_pair.spice
+
+build/macro/purl_pair.spice: $(MACRO_LEAVES) $(MACRO_LEVELS)
+	@mkdir -p $(@D)
+	@{ echo "* purl_pair schematic, gathered by make from the leaf netlists and spice/, wire loads dropped"; \
+	  for leaf in $(MACRO_LEAVES); do $(UNCOMMENT) $$leaf; done; \
+	  cat $(MACRO_LEVELS) | sed '/^x[a-z0-9_]*_wire /d'; } > $@
+
+tiles: build/macro/purl_pair.spice build/macro/bit_tile.spice build/macro/row_periphery.spice build/macro/control.spice build/macro/output_latches.spice
+
+.SECONDEXPANSION:
+build/macro/%.spice: $$(TILE_INPUTS_$$*)
+	@mkdir -p $(@D)
+	@{ echo "* $* schematic, gathered by make from the leaf netlists and spice/"; \
+	  for leaf in $(filter build/xschem/%,$^); do $(UNCOMMENT) $$leaf; done; \
+	  cat $(filter spice/%,$^); } > $@
+
+# picture the slice and the macro
+layout-png: build/layout/column_slice.gds build/layout/purl_pair.gds
+	$(PYTHON_EXE) layout/png.py build/layout/column_slice.gds doc/figures/column_slice.png
+	$(PYTHON_EXE) layout/png.py build/layout/column_slice.gds doc/figures/column_slice_detail.png detail
+	$(PYTHON_EXE) layout/png.py build/layout/purl_pair.gds doc/figures/purl_pair.png
+	$(PYTHON_EXE) layout/png.py build/layout/purl_pair.gds doc/figures/purl_pair_corner.png corner
 
 # the pattern's request player and sequencer, for d_cosim; ngspice runs in the run folder, so the
 # request list that the pattern stimulus writes beside it is compiled in by its absolute path
@@ -62,6 +106,11 @@ build/benches/pattern_controller.vvp: benches/pattern_controller.sv rtl/sequence
 	iverilog -g2012 -s pattern_controller -o $@ \
 	  -Ppattern_controller.REQUESTS='"$(abspath build/benches/pattern_requests.memh)"' \
 	  benches/pattern_controller.sv rtl/sequencer.sv
+
+# the macro bench runs the whole extracted macro, so its cells take flattened names
+build/benches/macro_stim.spice: measure/stimulus.py measure/sequence.py
+	@mkdir -p $(@D)
+	$(PYTHON) -m measure.stimulus macro $@ --macro
 
 build/benches/%_stim.spice: measure/stimulus.py measure/sequence.py
 	@mkdir -p $(@D)
@@ -72,8 +121,9 @@ test: all
 
 # sign off every configuration, failing at the end if any failed
 check: test
+	@echo "pending:"; sed 's/^/  /' signoff/pending
 	@status=0; \
-	for config in signoff/column_slice.toml signoff/purl_pair.toml; do \
+	for config in signoff/column_slice.toml signoff/purl_pair.toml signoff/macro.toml; do \
 	  signoff run $$config || status=1; \
 	done; \
 	exit $$status

@@ -1,12 +1,4 @@
-* Macro fixture of the pattern, read and power benches
-
-* macro levels
-.include spice/wires.spice
-.include spice/pair.spice
-.include spice/column.spice
-.include spice/column_slice.spice
-.include spice/bit.spice
-.include spice/purl_pair.spice
+* Macro fixture of the pattern, read, power and macro benches
 
 * supplies, macro apart from the bench cells
 vmacro vdd_macro 0 {vdd}

@@ -2,6 +2,7 @@ purl-pair read access and bitline split
 
 * stimuli and the macro with its pin drivers and loads
 .include build/benches/read_stim.spice
+.include benches/macro_levels.spice
 .include benches/macro_fixture.spice
 
 .control

@@ -214,6 +214,64 @@ Bitline wiring far above the wire loads
 
    The bitlines stay near twice their wire load. A bare 0.14 um metal2 line as long as the drawn bitline (65.5 um) extracts at 5.2 fF over substrate under the same rules, and the array alone, with its 16 contacts, link devices and the remaining crossings, gives 7.7 fF on BL. A much lower figure therefore needs a shorter bitline, not a different drawing of this one.
 
+Drawn macro
+-----------
+
+The macro is drawn in tiles, each by a short Magic script of its own under ``layout/``, and each checked in ``signoff/macro.toml`` for DRC in both decks and LVS against its own level in ``spice/``. The cell, pair, stack and array procedures sit in ``layout/cell.tcl`` and the slice's periphery in ``layout/slice.tcl``, so that ``column_slice.tcl`` and ``bit.tcl`` share them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tile
+     - Script
+     - Size (um)
+     - Holds
+   * - bit_tile
+     - ``layout/bit.tcl``
+     - 9.2 by 87.55
+     - the column slice and an odd column (its 8 pairs, precharge and mux leg), DL and DLB shared, 250 devices
+   * - row_periphery
+     - ``layout/row_periphery.tcl``
+     - 16.9 by 75.8
+     - the predecoder, a wordline driver and the pair's CTRL inverter in each 7.5 um pair row, the rest of the predecoder below the array, 216 devices
+   * - control
+     - ``layout/control.tcl``
+     - 72.4 by 34.45
+     - the 17 input latches in two facing rows and the timing block's 30 stages in one row above them, 287 devices
+   * - output_latches
+     - ``layout/output_latches.tcl``
+     - 73.6 by 13.58
+     - eight output latches at 9.2 um, one under each bit tile, 144 devices
+
+The areas that ``signoff run signoff/macro.toml`` prints are 805 um\ :sup:`2` for the bit tile, 1,281 for the row periphery, 2,494 for the control block and 999 for the output latches.
+
+CTRL gates of neighbouring columns too close
+   The cell's CTRL gate ran from 0.095 to 4.505 um in its 4.6 um frame, which left 0.19 um between the gates of neighbouring columns against the 0.21 um poly spacing. The gate now runs to both cell edges and merges with its neighbour's, which is the same net. The slice stays in SIGNOFF PASS, and the extracted slice moves the write and read figures by less than 0.1% (``write`` at fs_hot 22.45% and 44.60%, ``read`` at ss_cold 1.763 ns and 949.2 mV, hand runs).
+
+Supply stacks in the way of the wordline straps
+   The array's VSS stacks at the pair boundaries and the VDD stack on the lower rail stood 0.085 um from where the metal3 wordline and CTRL straps must run, against the 0.3 um metal3 spacing. The VSS via2 and via3 now sit 1.35 um up from the boundary on a metal2 run, and the lower-rail VDD stack 0.46 um down. Two bit tiles abutted with every strap and stack drawn have no DRC error and match in LVS.
+
+Periphery of the odd column drawn into the array
+   After ``getcell`` Magic's current cell was the selected ``column_array``, so the odd column's precharge, mux leg and labels landed in the shared array cell, which grew to 13.8 um. The script clears the selection and loads ``bit_tile`` before it draws.
+
+Layout fault lost its context
+   Moving the procedures out of ``column_slice.tcl`` left the narrowed-latch patch without its context, and the slice's fault check failed with a rejected hunk. The latch widths are set in ``column_slice.tcl`` again and the patch is rewritten against it.
+
+Shared supply rail of two row-periphery rows
+   Two pair rows share each supply rail. The tap's li on the VDD rail at -7.0 um stopped where the lower row ended, while the mirrored row dropped its VDD li onto the rail further right, giving four li.3 errors. The tap and the lower row's n-well now run the whole shared length. The taps first also started 0.1 um inside the n-well, under the 0.18 um overlap (41 diff/tap.10 errors), and start 0.2 um inside.
+
+Predecoder lost its VSS port
+   xschem continues the predecoder's long ``.subckt`` line on a commented ``*+ VSS`` line, which the gathering ``sed`` of the Makefile dropped, so the tile's LVS saw 19 ports against 20. The gather now turns ``*+`` into a continuation line.
+
+Vias painted at cut size
+   Magic's via layers are painted with their surround, so vias painted at the cut size gave 490 "no room for contacts" messages when the GDS was written, and no DRC error in Magic. The latch tiles paint via1, via2 and via3 at 0.26, 0.28 and 0.32 um.
+
+Input latch pull-ups twice as wide
+   Four pfets of each input latch are 0.42 um wide, but a diffusion strip had one width for all its gates, so they were drawn at 0.84 um and LVS failed on their size. Each gate of a strip now takes its own width, with the diffusion stepping 0.2 um clear of the narrower gate's poly.
+
+Metal2 channel clashes in the latch tiles
+   The latch tiles join their gates through a metal1 channel with a track a net, the order written out in each script, and a check in the script stops the build when two metal2 lines of different nets come too close. It stopped on two RESET pads of the same net 0.085 um apart on one track (16 met2.2 errors in Magic, bridged now) and on a latch output beside the line of pre_n (the six timing outputs now leave past the end of the row). A via1 without its metal1 pad under a jogged gate contact gave 34 via.5a errors, and the tap implant 0.09 um outside the block moved in with the bottom rail.
+
 Real-number model
 -----------------
 

@@ -213,3 +213,28 @@ The built macro, its benches, model, sequencer and documents were read, and four
      - medium
      - One falling-edge flop samples the fall, and a second one takes the decision a cycle later and clears every register at once. The fall of ``rst_n`` is a false path in the flow's constraints, and the datasheet states what its rise must meet.
      - The reset test's ten cases (``rst_n`` 0.2 and 0.01 ns before, at, and 0.01 and 0.2 ns after a falling edge during a write, both modes): 0 mixed edges and 0 unknown outputs; a decision flop without the synchroniser fails 8 of them.
+
+Review of the plan for the whole macro drawn
+--------------------------------------------
+
+The plan for the steps beyond the specification was read against the built cell and the CI logs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The cell's CTRL gate stopped 0.095 um inside its frame, so in a two-column bit tile the gates of neighbouring columns stood 0.19 um apart against the 0.21 um poly spacing, 8 errors at every column boundary.
+     - high
+     - The CTRL poly runs to both cell edges and merges with the neighbour's, which is the same net.
+     - DRC of the bit tile in ``signoff/macro.toml`` (both decks, 0 errors), and of the slice in ``signoff/column_slice.toml``.
+   * - P4
+     - The additions of the steps beyond the specification (a five-corner macro bench, many write runs of the macro, the bank) would take CI past 120 minutes on 2 cores.
+     - high
+     - The macro bench runs at tt only, since the pattern runs the same macro at the five locked corners, and sets the array by initial conditions with PAIR and LINK raised in one cycle with EN low. The write deck holds one pair. CI is held to 220 CPU minutes, and each new bench is timed before it joins.
+     - The README's CI record; the macro bench took 2.7 CPU minutes at tt on the schematic.

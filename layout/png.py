@@ -1,4 +1,4 @@
-# Column slice picture
+# Layout pictures
 import os
 import sys
 
@@ -8,18 +8,25 @@ import klayout.lay as lay
 LENGTH = 800
 MARGIN = 0.5
 
-# the whole slice, or its periphery and first two pairs, in um before the turn
+# the slice's periphery and first two pairs, in um before the turn
 DETAIL_TOP = 16.0
 
+# the macro's corner where the row periphery, the latch row and the first bit tiles meet
+CORNER = db.DBox(0.0, 55.0, 45.0, 115.0)
+
 gds, png = sys.argv[1:3]
-detail = len(sys.argv) > 3 and sys.argv[3] == "detail"
+view_name = sys.argv[3] if len(sys.argv) > 3 else "whole"
+if view_name not in ("whole", "detail", "corner"):
+    sys.exit(f"png: {view_name} is none of whole, detail, corner")
 print(f"drawing {gds} into {png}")
 
-# lay the slice on its side, periphery at the left, so that it fits a page
 layout = db.Layout()
 layout.read(gds)
 top = layout.top_cell()
-top.transform(db.Trans(db.Trans.R270))
+
+# lay the slice on its side, periphery at the left, so that it fits a page
+if top.name == "column_slice":
+    top.transform(db.Trans(db.Trans.R270))
 
 # show the drawn layers in the kit's colours
 view = lay.LayoutView()
@@ -34,10 +41,12 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 
-# fit the slice with a margin and keep its aspect ratio
+# fit the view with a margin and keep its aspect ratio
 box = top.dbbox()
-if detail:
+if view_name == "detail":
     box = db.DBox(box.left, box.bottom, DETAIL_TOP, box.top)
+elif view_name == "corner":
+    box = CORNER
 box = box.enlarged(MARGIN, MARGIN)
 height = max(1, round(LENGTH * box.height() / box.width()))
 view.zoom_box(box)

@@ -66,16 +66,19 @@ def check(table, cycles, vdd):
     return Errors(data, wordline_errors(table, cycles, vdd), ctrl_errors(table, cycles, vdd), reads)
 
 
-def expected_cycles():
-    """The cycles of the pattern entry that the stimulus was written from."""
-    return sequence.SEQUENCES["pattern"]()
+def expected_cycles(bench="pattern"):
+    """The cycles of the sequence entry that the bench's stimulus was written from."""
+    return sequence.SEQUENCES[bench]()
 
 
-def main():
+def main(arguments=()):
+    bench = arguments[0] if arguments else "pattern"
+    if len(arguments) > 1 or bench not in ("pattern", "macro"):
+        sys.exit("usage: python3 -m measure.pattern_check [pattern|macro]")
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    path = os.path.join(folder, "pattern.txt")
-    print(f"pattern: checking {path}", file=sys.stderr)
-    errors = check(waveform.read_table(path), expected_cycles(), waveform.supply())
+    path = os.path.join(folder, f"{bench}.txt")
+    print(f"{bench}: checking {path}", file=sys.stderr)
+    errors = check(waveform.read_table(path), expected_cycles(bench), waveform.supply())
     print(f"reads = {errors.reads}")
     print(f"data_errors = {errors.data}")
     print(f"wordline_errors = {errors.wordline}")
@@ -84,4 +87,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv[1:])

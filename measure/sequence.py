@@ -203,13 +203,37 @@ def power_sequence():
     return predicted(cycles)
 
 
-SEQUENCES = {"pattern": pattern, "read": read_sequence, "power": power_sequence}
+def macro_contents():
+    """Rows A and B equal in every pair, so that the pairs can be linked without the copy."""
+    return contents(lambda address: 0x5A ^ (address >> 2) * 0x11 ^ (address & 1) * WORD_MASK)
+
+
+def macro_sequence():
+    """Writes and reads in normal mode, a link raised with EN low, writes and reads in dependable mode."""
+    cycles = [Cycle(enable=False)]
+
+    # normal mode, keeping each written pair's rows equal
+    cycles += [Cycle(True, True, 9, 0xC3), Cycle(True, False, 9), Cycle(True, False, 14),
+               Cycle(True, True, 11, 0xC3), Cycle(True, False, 11)]
+
+    # raise PAIR and LINK in a cycle with EN low
+    cycles.append(Cycle(False, pair=True, link=True))
+
+    # dependable mode
+    linked = {"pair": True, "link": True}
+    cycles += [Cycle(True, True, 20, 0x96, **linked), Cycle(True, False, 20, **linked),
+               Cycle(True, False, 9, **linked), Cycle(True, False, 28, **linked),
+               Cycle(True, True, 29, 0x0F, **linked), Cycle(True, False, 29, **linked)]
+    return predicted(cycles, macro_contents())
+
+
+SEQUENCES = {"pattern": pattern, "read": read_sequence, "power": power_sequence, "macro": macro_sequence}
 
 # benches whose pins the sequencer drives from the controller's requests
 REQUESTS = {"pattern": pattern_requests}
 
 # benches that set the array by initial conditions rather than by writes
-CONTENTS = {"read": read_contents}
+CONTENTS = {"read": read_contents, "macro": macro_contents}
 
 
 def edge_ns(index):

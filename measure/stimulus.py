@@ -59,32 +59,44 @@ def stop_line(cycles):
     return f".csparam stop_time={stop_ns:.1f}n"
 
 
-def storage_node(row, column, drawn=True):
-    """Node of the pair that holds a cell's bit."""
+NAMINGS = ("slice", "schematic", "macro")
+
+
+def storage_node(row, column, naming="slice"):
+    """Node of the pair that holds a cell's bit.
+
+    An extracted cell's nets are named by their flattened path: the even column's inside each bit
+    where the slice alone is drawn, every cell's inside the macro where the whole macro is."""
+    if naming not in NAMINGS:
+        raise ValueError(f"naming {naming!r} is none of {', '.join(NAMINGS)}")
     pair, row_in_pair = divmod(row, 2)
     bit, column_in_bit = divmod(column, 2)
     # cell B sits on swapped bitlines, so the bit is on its QB node (QBB of the pair)
     node = "qbb" if row_in_pair else "qa"
-    if column_in_bit:
-        return f"xdut.xbit{bit}.xodd.xpair{pair}.{node}"
-    # the even column is the drawn slice, whose extracted nets are named by their flattened path
-    separator = "_" if drawn else "."
-    return f"xdut.xbit{bit}.xeven.xcolumn{separator}xpair{pair}{separator}{node}"
+    path = [f"xbit{bit}", "xodd" if column_in_bit else "xeven"]
+    if not column_in_bit:
+        path.append("xcolumn")
+    path += [f"xpair{pair}", node]
+    if naming == "macro":
+        return "xdut." + "_".join(path)
+    if naming == "slice" and not column_in_bit:
+        return "xdut." + ".".join(path[:2]) + "." + "_".join(path[2:])
+    return "xdut." + ".".join(path)
 
 
-def initial_conditions(cells, drawn=True):
+def initial_conditions(cells, naming="slice"):
     """One .ic a cell, on the node that holds its bit."""
     lines = []
     for row, values in enumerate(cells):
         for column, value in enumerate(values):
             if value not in (0, 1):
                 raise ValueError(f"cell at row {row}, column {column} holds {value!r}, not a bit")
-            node = storage_node(row, column, drawn)
+            node = storage_node(row, column, naming)
             lines.append(f".ic v({node})={'{vdd}' if value else '0'}")
     return lines
 
 
-def spice(points, title, cells=None, drawn=True):
+def spice(points, title, cells=None, naming="slice"):
     lines = [f"* {title} stimuli, written by measure/stimulus.py from measure/sequence.py"]
     for name, corners in points.items():
         # fixed decimals: a 0.1 ns edge after 1 us must not round onto its own start
@@ -93,7 +105,7 @@ def spice(points, title, cells=None, drawn=True):
     if cells is not None:
         # Set every cell at the operating point, without uic, so none is left metastable. One node
         # a cell is enough, and each .ic costs ngspice a scan of the matrix in every iteration.
-        lines += initial_conditions(cells, drawn)
+        lines += initial_conditions(cells, naming)
     return "\n".join(lines) + "\n"
 
 
@@ -104,10 +116,14 @@ def requests_path(output):
 
 
 def main(arguments):
-    schematic = "--schematic" in arguments
-    arguments = [argument for argument in arguments if argument != "--schematic"]
+    naming = "slice"
+    for option in [argument for argument in arguments if argument.startswith("--")]:
+        if option[2:] not in NAMINGS:
+            sys.exit(f"stimulus: {option} is not an option")
+        naming = option[2:]
+        arguments.remove(option)
     if len(arguments) != 2 or arguments[0] not in sequence.SEQUENCES:
-        sys.exit(f"usage: python3 -m measure.stimulus {{{','.join(sequence.SEQUENCES)}}} OUTPUT [--schematic]")
+        sys.exit(f"usage: python3 -m measure.stimulus {{{','.join(sequence.SEQUENCES)}}} OUTPUT [--schematic|--macro]")
     name, output = arguments
     cycles = sequence.SEQUENCES[name]()
     if name in sequence.REQUESTS:
@@ -123,7 +139,7 @@ def main(arguments):
     cells = sequence.CONTENTS[name]() if name in sequence.CONTENTS else None
     print(f"stimulus: {name}, {len(cycles)} cycles" + (" and the array contents" if cells else "") + f", to {output}")
     with open(output, "w") as stream:
-        stream.write(spice(waveforms(cycles), name, cells, drawn=not schematic))
+        stream.write(spice(waveforms(cycles), name, cells, naming))
 
 
 if __name__ == "__main__":

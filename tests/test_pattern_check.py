@@ -231,3 +231,53 @@ def test_bad_supply_fails(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "fast")
     with pytest.raises(ValueError):
         waveform.supply()
+
+
+def write_table(path, table):
+    names = ["time", *[name for name in table if name != "time"]]
+    header = " ".join(name if name == "time" else f"v({name})" for name in names)
+    numpy.savetxt(path, numpy.column_stack([table[name] for name in names]), header=header, comments="")
+
+
+def test_macro_sequence_reads_both_modes():
+    print("checking the macro bench's sequence")
+    cycles = sequence.macro_sequence()
+    reads = [cycle for cycle in cycles if cycle.read]
+    assert [cycle.expected for cycle in reads] == [0xC3, 0x69, 0xC3, 0x96, 0xC3, 0x2D, 0x0F]
+    assert sum(cycle.pair for cycle in reads) == 4
+    link = next(cycle for cycle in cycles if cycle.link)
+    assert not link.enable
+
+
+def test_macro_contents_hold_equal_rows():
+    cells = sequence.macro_contents()
+    for pair in range(sequence.PAIRS):
+        assert cells[2 * pair] == cells[2 * pair + 1]
+    assert cells[0][:2] == [0, 1]
+
+
+def test_main_checks_the_macro_bench(tmp_path, monkeypatch, capsys):
+    print("checking an ideal and a faulty macro bench run")
+    cycles = sequence.macro_sequence()
+    table = ideal(cycles)
+    write_table(tmp_path / "macro.txt", table)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    pattern_check.main(["macro"])
+    assert "errors = 0" in capsys.readouterr().out.split("\n")
+
+    # a dependable read that returns row B's old word on one bit
+    index = max(i for i, cycle in enumerate(cycles) if cycle.read)
+    when = numpy.abs(table["time"] - sequence.sample_ns(index) * 1e-9) < 2e-9
+    table["q0"][when] = VDD - table["q0"][when]
+    write_table(tmp_path / "macro.txt", table)
+    pattern_check.main(["macro"])
+    assert "errors = 1" in capsys.readouterr().out.split("\n")
+
+
+def test_main_refuses_an_unknown_bench(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit):
+        pattern_check.main(["power"])
+    with pytest.raises(FileNotFoundError):
+        pattern_check.main(["macro"])

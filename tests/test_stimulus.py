@@ -78,7 +78,7 @@ def test_benches_that_write_their_cells_set_none():
 def test_cell_b_holds_its_bit_on_the_swapped_node():
     cells = [[0] * sequence.COLUMNS for _ in range(sequence.ROWS)]
     cells[0][0] = cells[15][3] = 1
-    levels = ic_levels("\n".join(stimulus.initial_conditions(cells, drawn=False)))
+    levels = ic_levels("\n".join(stimulus.initial_conditions(cells, naming="schematic")))
     assert levels["xdut.xbit0.xeven.xcolumn.xpair0.qa"] == "{vdd}"
     assert levels["xdut.xbit1.xodd.xpair7.qbb"] == "{vdd}"
     assert levels["xdut.xbit0.xeven.xcolumn.xpair0.qbb"] == "0"
@@ -90,7 +90,14 @@ def test_drawn_slice_nodes_use_flattened_names():
     assert stimulus.storage_node(0, 0) == "xdut.xbit0.xeven.xcolumn_xpair0_qa"
     assert stimulus.storage_node(13, 14) == "xdut.xbit7.xeven.xcolumn_xpair6_qbb"
     assert stimulus.storage_node(13, 15) == "xdut.xbit7.xodd.xpair6.qbb"
-    assert stimulus.storage_node(13, 14, drawn=False) == "xdut.xbit7.xeven.xcolumn.xpair6.qbb"
+    assert stimulus.storage_node(13, 14, "schematic") == "xdut.xbit7.xeven.xcolumn.xpair6.qbb"
+
+
+def test_drawn_macro_nodes_are_flat():
+    assert stimulus.storage_node(0, 0, "macro") == "xdut.xbit0_xeven_xcolumn_xpair0_qa"
+    assert stimulus.storage_node(13, 15, "macro") == "xdut.xbit7_xodd_xpair6_qbb"
+    with pytest.raises(ValueError):
+        stimulus.storage_node(0, 0, "flat")
 
 
 def test_contents_that_are_not_bits_fail():

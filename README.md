@@ -26,6 +26,8 @@ The pins, the modes and the controller port of the mode sequencer are described 
 
 The column slice (16 cells, precharge and equalizer, mux leg, write driver and sense amplifier) is drawn by `layout/column_slice.tcl` in Magic and has its own configuration, `signoff/column_slice.toml`. In `signoff/purl_pair.toml` the extracted slice (capacitance only) runs in place of the even column of every bit, the odd columns keep estimated wire loads taken from the slice's extraction, and the pattern bench drives the macro through the sequencer in d_cosim from the controller's requests.
 
+The rest of the macro is drawn in tiles, each by its own Magic script under `layout/` and each checked in `signoff/macro.toml` (zero DRC errors in both decks and an LVS match against its level in `spice/`): the bit tile (the slice and an odd column, 9.2 by 87.55 um), the row periphery (the predecoder and a wordline driver at each pair's 7.5 um, 16.9 by 75.8 um), the control block (timing and the 17 input latches, 72.4 by 34.45 um) and the output latch row (73.6 by 13.58 um). The top that places the tiles, straps the wordlines on metal3 and puts the pins on the bottom edge is not drawn yet, so the macro has no GDS or LEF, and its own row (`macro_errors`, the `macro` bench, writes and reads in both modes at tt) is met on the schematic alone and stands open in `signoff/pending`. Until the top is drawn the benches of `signoff/purl_pair.toml` keep the odd columns' estimated wire loads.
+
 The fresh-clone `.ci/run` of the final sources ended in SIGNOFF PASS for both configurations. For column_slice: zero DRC errors in KLayout's and Magic's decks, an LVS match of 131 devices and 38 ports, the `slice` bench with 0 errors in 56 reads at all five corners on the extracted netlist. For purl_pair, the figures below (fixed seeds, 30 mismatch samples where a row asks for them).
 
 | Row | Limit | Result | Worst corner | Source |
@@ -66,11 +68,11 @@ The whole `.ci/run` on a fresh clone of the final sources, under `/usr/bin/time 
 
 ## Running it
 
-You need the tools of this machine: xschem, ngspice, Magic, netgen, KLayout, Icarus Verilog, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`, by default /opt/orfs/flow), Python 3 with NumPy and pytest (and matplotlib for `make plots`), and `signoff`, the sign-off command, which judges every figure against the specification's limits. Only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every miss on the pending list, `signoff/pending`, which is now empty.
+You need the tools of this machine: xschem, ngspice, Magic, netgen, KLayout, Icarus Verilog, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`, by default /opt/orfs/flow), Python 3 with NumPy and pytest (and matplotlib for `make plots`), and `signoff`, the sign-off command, which judges every figure against the specification's limits. Only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every miss on the pending list, `signoff/pending`, which `make check` prints first. It now holds the macro's own row, open until the top is drawn.
 
 ```
 make demo     # netlists the cells and runs the pattern at the typical corner, printing its figures
-make check    # builds everything from source, runs the tests and signoff run on both configurations
+make check    # builds everything from source, runs the tests and signoff run on the three configurations
 ```
 
 `.ci/run` installs what the checks use from Debian's packages (xschem, ngspice, Magic, netgen, KLayout, Icarus Verilog), checks that Yosys, OpenROAD and the flow are present, and calls `make check`.
@@ -88,5 +90,5 @@ make check    # builds everything from source, runs the tests and signoff run on
 | model/ | The real-number SystemVerilog model of the macro |
 | flow/ | The sequencer's OpenROAD flow configuration, constraints and runner |
 | signoff/ | The sign-off configurations, the locked limits and the pending list |
-| layout/ | The Magic script that draws the column slice, and its picture script |
+| layout/ | The Magic scripts that draw the column slice and the macro's tiles, their shared procedures, and the picture script |
 | doc/ | Datasheet, design review and design notes |
