@@ -243,7 +243,16 @@ The macro is drawn in tiles, each by a short Magic script of its own under ``lay
      - 73.6 by 13.58
      - eight output latches at 9.2 um, one under each bit tile, 144 devices
 
-The areas that ``signoff run signoff/macro.toml`` prints are 805 um\ :sup:`2` for the bit tile, 1,281 for the row periphery, 2,494 for the control block and 999 for the output latches.
+The areas that ``signoff run signoff/macro.toml`` prints are 805 um\ :sup:`2` for the bit tile, 1,281 for the row periphery, 2,494 for the control block and 999 for the output latches. The top, ``layout/purl_pair.tcl``, places the control block on the bottom edge, a routing channel of 29 metal3 tracks at 0.7 um above it, the output latch row on the channel with the eight bit tiles on it, and the row periphery at the left of the array. PRE_N, SEL, SEL_N, WEN and SAE leave the last bit tile on metal1 and come down metal2 at the right of the array, each bit's D comes down on metal3 through the latch row, and the Q lines drop beside the control block. The macro is 93.465 by 160.73 um, and its LVS matches 2,647 devices and 28 ports. The ``macro`` bench took 3.4 CPU minutes at tt on the extracted macro (2.7 on the schematic).
+
+D corners notched on metal3
+   Where each bit's D run turned a corner, both metal3 pieces stopped at the other's centre line and left a 0.15 um notch (16 m3.1 errors in KLayout, 8 in Magic). Each piece now runs half a width past the corner.
+
+Metal3 pads under the minimum area
+   The first 0.33 by 0.5 um pin pads and the metal3 pads of the control block's supply stacks were under 0.24 um\ :sup:`2` (28 m3.6 errors in KLayout, 88 in Magic). The pins are 0.8 um tall, and each supply stack's two vias share one 0.6 um tall pad.
+
+Supply pins of the abstract
+   With ``lef write -hide`` Magic marks a strap as pin only up to its first via and the rest as blockage, so the LEF gives VDD and VSS as pins near the bottom edge (up to 36 um on the bit straps, 6 to 14 um on the left pair) and a flow's grid can connect only there. This is not mended.
 
 CTRL gates of neighbouring columns too close
    The cell's CTRL gate ran from 0.095 to 4.505 um in its 4.6 um frame, which left 0.19 um between the gates of neighbouring columns against the 0.21 um poly spacing. The gate now runs to both cell edges and merges with its neighbour's, which is the same net. The slice stays in SIGNOFF PASS, and the extracted slice moves the write and read figures by less than 0.1% (``write`` at fs_hot 22.45% and 44.60%, ``read`` at ss_cold 1.763 ns and 949.2 mV, hand runs).

@@ -237,4 +237,4 @@ The plan for the steps beyond the specification was read against the built cell 
      - The additions of the steps beyond the specification (a five-corner macro bench, many write runs of the macro, the bank) would take CI past 120 minutes on 2 cores.
      - high
      - The macro bench runs at tt only, since the pattern runs the same macro at the five locked corners, and sets the array by initial conditions with PAIR and LINK raised in one cycle with EN low. The write deck holds one pair. CI is held to 220 CPU minutes, and each new bench is timed before it joins.
-     - The README's CI record; the macro bench took 2.7 CPU minutes at tt on the schematic.
+     - The README's CI record; the macro bench took 3.4 CPU minutes at tt on the extracted macro.

@@ -26,7 +26,7 @@ The pins, the modes and the controller port of the mode sequencer are described 
 
 The column slice (16 cells, precharge and equalizer, mux leg, write driver and sense amplifier) is drawn by `layout/column_slice.tcl` in Magic and has its own configuration, `signoff/column_slice.toml`. In `signoff/purl_pair.toml` the extracted slice (capacitance only) runs in place of the even column of every bit, the odd columns keep estimated wire loads taken from the slice's extraction, and the pattern bench drives the macro through the sequencer in d_cosim from the controller's requests.
 
-The rest of the macro is drawn in tiles, each by its own Magic script under `layout/` and each checked in `signoff/macro.toml` (zero DRC errors in both decks and an LVS match against its level in `spice/`): the bit tile (the slice and an odd column, 9.2 by 87.55 um), the row periphery (the predecoder and a wordline driver at each pair's 7.5 um, 16.9 by 75.8 um), the control block (timing and the 17 input latches, 72.4 by 34.45 um) and the output latch row (73.6 by 13.58 um). The top that places the tiles, straps the wordlines on metal3 and puts the pins on the bottom edge is not drawn yet, so the macro has no GDS or LEF, and its own row (`macro_errors`, the `macro` bench, writes and reads in both modes at tt) is met on the schematic alone and stands open in `signoff/pending`. Until the top is drawn the benches of `signoff/purl_pair.toml` keep the odd columns' estimated wire loads.
+The whole macro is drawn: 93.465 by 160.73 um (15,023 um2, 58.7 um2 a bit, against 17.4 to 24.8 um2 a bit for the kit's OpenRAM macros sky130_sram_1kbyte_1rw1r_32x256_8, _8x1024_8 and sky130_sram_2kbyte_1rw1r_32x512_8, which hold 32 to 64 times as many bits). Each tile is drawn by its own Magic script under `layout/`: the bit tile (the slice and an odd column, 9.2 by 87.55 um), the row periphery (the predecoder and a wordline driver at each pair's 7.5 um), the control block (timing and the 17 input latches) and the output latch row; `layout/purl_pair.tcl` places them, straps WL and CTRL across the array on metal3 with a via stack to every cell's pad, puts the signal pins on metal3 at the bottom edge and VDD and VSS on metal4 straps over the full height, and writes the GDS and the abstract LEF under `build/layout/`. `signoff/macro.toml` checks the macro and every tile (zero DRC errors in both decks, LVS match, the LEF) and runs the `macro` bench on the extracted macro at tt: seven reads in both modes with 0 errors, PAIR and LINK raised in one cycle with EN low. A strap joined to its neighbour's via stack in the top script is caught by LVS. The benches of `signoff/purl_pair.toml` do not run the extracted macro yet: they keep the extracted slice in the even column of every bit and the estimated wire loads of `spice/wires.spice` elsewhere, and the model's block runs take their loads from the same estimates.
 
 The fresh-clone `.ci/run` of the final sources ended in SIGNOFF PASS for both configurations. For column_slice: zero DRC errors in KLayout's and Magic's decks, an LVS match of 131 devices and 38 ports, the `slice` bench with 0 errors in 56 reads at all five corners on the extracted netlist. For purl_pair, the figures below (fixed seeds, 30 mismatch samples where a row asks for them).
 
@@ -60,6 +60,10 @@ The whole `.ci/run` on a fresh clone of the final sources, under `/usr/bin/time 
 
 ![A read of a stored 1 at tt, from the read bench](doc/figures/read_tt.png)
 
+![The drawn macro](doc/figures/purl_pair.png)
+
+![The corner where the row periphery, the latch row and the first bit tiles meet](doc/figures/purl_pair_corner.png)
+
 ![The drawn column slice, periphery at the left](doc/figures/column_slice.png)
 
 ![Periphery and first two pairs of the slice](doc/figures/column_slice_detail.png)
@@ -68,7 +72,7 @@ The whole `.ci/run` on a fresh clone of the final sources, under `/usr/bin/time 
 
 ## Running it
 
-You need the tools of this machine: xschem, ngspice, Magic, netgen, KLayout, Icarus Verilog, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`, by default /opt/orfs/flow), Python 3 with NumPy and pytest (and matplotlib for `make plots`), and `signoff`, the sign-off command, which judges every figure against the specification's limits. Only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every miss on the pending list, `signoff/pending`, which `make check` prints first. It now holds the macro's own row, open until the top is drawn.
+You need the tools of this machine: xschem, ngspice, Magic, netgen, KLayout, Icarus Verilog, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`, by default /opt/orfs/flow), Python 3 with NumPy and pytest (and matplotlib for `make plots`), and `signoff`, the sign-off command, which judges every figure against the specification's limits. Only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every miss on the pending list, `signoff/pending`, which `make check` prints first. It is now empty.
 
 ```
 make demo     # netlists the cells and runs the pattern at the typical corner, printing its figures

@@ -128,11 +128,30 @@ The locked corners are tt (1.8 V, 27 C), ss at 1.62 V and both -40 and 125 C, ff
 
 ## Layout
 
-![The drawn column slice, periphery at the left](figures/column_slice.png)
+![The drawn macro, control block at the bottom, row periphery at the left of the array](figures/purl_pair.png)
 
-The column slice is drawn by `layout/column_slice.tcl` in Magic: 16 cells with precharge and equalizer, mux leg, write driver and sense amplifier. The array is 4.6 by 60.5 um over 6.0 by 26.75 um of periphery, 525 um2 in all. In its own sign-off configuration it has zero DRC errors in KLayout's and Magic's decks, an LVS match of 131 devices and 38 ports, and 0 errors in 56 reads at all five corners on its extracted netlist (`slice` bench).
+The macro is drawn in Magic and measures 93.465 by 160.73 um (15,023 um2), 58.7 um2 a bit. `make layout` writes its GDS and its abstract LEF (`lef write -hide`) under `build/layout/`. The control block (timing and the 17 input latches) stands on the bottom edge, with a routing channel above it. The output latch row, one latch under each bit, carries the eight bit tiles, each the column slice and an odd column at 9.2 um. The row periphery stands at the left of the array, with a wordline driver at each pair's 7.5 um. WL and CTRL run across the array on metal3 with a via stack to every cell's pad, so that a wordline's poly stays inside its cell.
 
-Only this slice is drawn. The odd columns, the input and output latches, the timing block, the decoder and drivers and the top-level wiring exist as schematics with estimated wire loads, and the macro has no abstract, no Liberty view and no GDS of its own yet.
+| Pins | Layer | Position on the bottom edge (x in um) |
+|---|---|---|
+| D0 to D7 | metal3 | 2.0, 2.8, 8.8, 9.6, 15.6, 16.4, 22.4, 23.2 |
+| A1 to A4 | metal3 | 29.2, 30.0, 36.0, 36.8 |
+| PAIR, LINK | metal3 | 42.8, 43.6 |
+| EN, A0, WE | metal3 | 49.6, 50.4, 56.4 |
+| CLK | metal3 | 63.2 |
+| Q0 to Q7 | metal3 | 73.0 to 77.9 at 0.7 |
+| VSS | metal4 straps over the full height | 0.5 and 23.6 + 9.2b |
+| VDD | metal4 straps over the full height | 1.2 and 24.4 + 9.2b |
+
+Each signal pin is a 0.33 by 0.8 um metal3 pad. The LEF marks as pin only the foot of each supply strap, up to its first via, and the rest of the strap as blockage, so a flow's grid connects near the bottom edge.
+
+For comparison, the OpenRAM macros of the kit on this machine are 32 times larger and dual-ported: sky130_sram_1kbyte_1rw1r_32x256_8 takes 23.3 um2 a bit and sky130_sram_2kbyte_1rw1r_32x512_8 17.4 um2. At 256 bits the periphery of purl-pair takes most of its area, since its 7T cell alone is 4.6 by 3.75 um (17.25 um2) under logic rules.
+
+In `signoff/macro.toml` the macro and each tile have zero DRC errors in KLayout's and Magic's decks and an LVS match (the macro 2,647 devices and 28 ports), the LEF check passes, and the `macro` bench, which writes and reads seven words in both modes at 50 MHz on the extracted macro with PAIR and LINK raised in a cycle with EN low, reads back with 0 errors at tt. The benches of `signoff/purl_pair.toml` still run the extracted column slice in the even column of every bit, with estimated wire loads on the odd columns and the lines between blocks.
+
+![The corner where the row periphery, the latch row and the first bit tiles meet](figures/purl_pair_corner.png)
+
+The column slice on its own, `layout/column_slice.tcl`, keeps its own sign-off configuration: zero DRC errors in both decks, an LVS match of 131 devices and 38 ports, and 0 errors in 56 reads at all five corners on its extracted netlist (`slice` bench).
 
 ## Plots
 
