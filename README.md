@@ -28,21 +28,21 @@ The column slice (16 cells, precharge and equalizer, mux leg, write driver and s
 
 The whole macro is drawn: 93.465 by 160.73 um (15,023 um2, 58.7 um2 a bit, against 17.4 to 24.8 um2 a bit for the kit's OpenRAM macros sky130_sram_1kbyte_1rw1r_32x256_8, _8x1024_8 and sky130_sram_2kbyte_1rw1r_32x512_8, which hold 32 to 64 times as many bits). Each tile is drawn by its own Magic script under `layout/`: the bit tile (the slice and an odd column, 9.2 by 87.55 um), the row periphery (the predecoder and a wordline driver at each pair's 7.5 um), the control block (timing and the 17 input latches) and the output latch row; `layout/purl_pair.tcl` places them, straps WL and CTRL across the array on metal3 with a via stack to every cell's pad, puts the signal pins on metal3 at the bottom edge and VDD and VSS on metal4 straps over the full height, and writes the GDS and the abstract LEF under `build/layout/`. `signoff/macro.toml` checks the macro and every tile (zero DRC errors in both decks, LVS match, the LEF) and runs the `macro` bench on the extracted macro at tt: seven reads in both modes with 0 errors, PAIR and LINK raised in one cycle with EN low. A strap joined to its neighbour's via stack in the top script is caught by LVS. The benches of `signoff/purl_pair.toml` do not run the extracted macro yet: they keep the extracted slice in the even column of every bit and the estimated wire loads of `spice/wires.spice` elsewhere, and the model's block runs take their loads from the same estimates.
 
-The fresh-clone `.ci/run` of the final sources ended in SIGNOFF PASS for both configurations. For column_slice: zero DRC errors in KLayout's and Magic's decks, an LVS match of 131 devices and 38 ports, the `slice` bench with 0 errors in 56 reads at all five corners on the extracted netlist. For purl_pair, the figures below (fixed seeds, 30 mismatch samples where a row asks for them).
+The fresh-clone `.ci/run` of the final sources ended in SIGNOFF PASS for all three configurations, purl_pair, column_slice and macro. For column_slice: zero DRC errors in KLayout's and Magic's decks, an LVS match of 131 devices and 38 ports, the `slice` bench with 0 errors in 56 reads at all five corners on the extracted netlist. For purl_pair, the figures below (fixed seeds, 30 mismatch samples where a row asks for them).
 
 | Row | Limit | Result | Worst corner | Source |
 |---|---|---|---|---|
 | Pattern bit errors, both modes (`function_tt`, `bit_errors`) | 0 bits | 0 at each of the five corners | all | extracted slice, through the sequencer |
-| Read access, clock edge to latched output, every word checked at the next edge | at most 5 ns | 1.77 ns (1.74 ns at ss_hot) | ss_cold | extracted slice |
-| Bitline split at sense enable | at least 100 mV | 709.8 mV (803 to 1013 mV elsewhere) | ss_hot | extracted slice |
-| Average power at 50 MHz, alternating reads and writes | at most 200 uW | 176.2 uW | tt | extracted slice |
+| Read access, clock edge to latched output, every word checked at the next edge | at most 5 ns | 1.76 ns (1.74 ns at ss_hot) | ss_cold | extracted slice |
+| Bitline split at sense enable | at least 100 mV | 708.6 mV (up to 1021 mV elsewhere) | ss_hot | extracted slice |
+| Average power at 50 MHz, alternating reads and writes | at most 200 uW | 176.5 uW | tt | extracted slice |
 | Sense amplifier offset, mean plus and minus three sigma | within 40 mV | -20.1 to +22.2 mV | tt | schematic |
 | Normal-mode read SNM, mean minus three sigma | at least 50 mV | 108.9 mV | sf_hot | schematic |
 | Dependable-mode read SNM, mean minus three sigma | at least 1.25 times normal | 1.39 times normal (344.6 mV) | ss_cold | schematic |
 | Supply where read SNM reaches zero (stretch) | gain aim 0.1 V | 0.454 V normal, 0.431 V dependable; the aim is not met | ss_cold | schematic |
-| Model access against the transistors (`model_agreement`) | within 15% | 6.1% (0.9 to 2.7% elsewhere) | sf_hot | model and extracted slice |
+| Model access against the transistors (`model_agreement`) | within 15% | 4.0% (0.9% at the least) | sf_hot | model and extracted slice |
 | Model offset and latch window, from the corner's own runs | none | 22.9 to 24.4 mV, setup 0.141 to 0.342 ns | | schematic, ten fixed seeds |
-| Model split at sense enable (`model_split`, project row) | at least 100 mV | 873.1 mV | tt | model |
+| Model split at sense enable (`model_split`, project row) | at least 100 mV | 878.9 mV | tt | model |
 | Sequencer bench and reset test, with reset at every phase of a falling edge | 0 failures, 0 unknown outputs | 0 and 0 | | logic, Icarus |
 | Sequencer flow on sky130_fd_sc_hd, slow and fast, 5% derate | 0 violations, no negative slack | 0 violations, setup slack 0.955 ns, hold slack 0.214 ns | | OpenROAD |
 | Normal-mode write, wordline rise to flip as a share of the pulse, mean plus three sigma (`write_margin_normal`, project row) | at most 70% | 22.4% | fs_hot | extracted slice, schematic control path |
@@ -52,7 +52,7 @@ The four planted faults were caught: the bitcell with its pulldown and access wi
 
 Runs outside CI are make targets, recorded in `doc/design_notes.rst`: `make -j5 crossings` (each block's shortest bench at fs_hot, fs_cold, ff_hot_low, ff_hot and sf_cold, and the pattern at fs_hot and fs_cold; 0 pattern errors), `make sweep-cell` (cell ratio and link width), `make half-select` (a half-selected linked pair during dependable writes), `make -j5 march` (a check of addressing and modes on the model: March C- and backgrounds with unequal rows A and B, both modes, with each locked corner's parameters; 0 failures) and `make -j3 latch-timing` (input setup and hold at every locked corner; at most 0.342 ns and -0.031 ns).
 
-The whole `.ci/run` on a fresh clone of the final sources, under `/usr/bin/time -v` with an empty HOME, took 32 minutes 15 seconds of wall time on 8 cores and 151 CPU minutes (8,945 s user, 143 s system), with a largest resident size of 2.27 GB, against the project's aim of 200 CPU minutes. By the times of their run folders the benches took, in minutes: pattern 88 (14.2 to 16.5 a corner, 27.1 at ff_cold), model 23 (3.2 to 4.0 a corner, 8.3 at ff_cold), read 12.6 (1.5 to 1.9 a corner, 5.8 at ff_cold), vmin 8.3, offset 8.1, write 5.3, power 3.2, snm 2.7, flow 1.7, the sequencer under a minute and the three faults 9.3. No bench came near half its limit (the pattern's 27.1 of 100 minutes at ff_cold, the read's 5.8 of 50). The previous fresh-clone run of the same circuit and benches, on a slower machine, took 348 CPU minutes and 1 hour 5 minutes of wall time. Every bench ran 1.7 to 2.4 times as long there for the same number of time points, so this figure depends on the machine. The pattern at ff_cold is the longest run because Newton needs about 7 iterations a time point there (a hand run of its deck: 16,432 points, 116,299 iterations, 1,354 s of transient analysis) against about 5 at tt (see the design notes).
+The whole `.ci/run` on a fresh clone of the final sources, under `/usr/bin/time -v` with an empty HOME, took 33 minutes 47 seconds of wall time on 8 cores and 160 CPU minutes (9,425 s user, 178 s system), with a largest resident size of 2.31 GB, within the project's cap of 220 CPU minutes. By the times of their run folders the benches took, in minutes: pattern 81 (13.3 to 15.1 a corner, 24.0 at ff_cold), model 23 (7.8 at ff_cold), read 10.5, vmin 10.7, offset 8.5, write 5.4, snm 3.6, power 2.2, flow 1.5, the sequencer under a minute, the purl_pair faults 10.5, and for macro.toml the `macro` bench 3.5 at tt on the extracted macro and its checks and fault under a minute. No bench came near half its limit (the pattern's 24.0 of 100 minutes at ff_cold). An earlier fresh-clone run of the same circuit and benches on a slower machine took 348 CPU minutes and 1 hour 5 minutes of wall time, every bench 1.7 to 2.4 times as long for the same number of time points, so this figure depends on the machine. The pattern at ff_cold is the longest run because Newton needs about 7 iterations a time point there (a hand run of its deck: 16,432 points, 116,299 iterations, 1,354 s of transient analysis) against about 5 at tt (see the design notes).
 
 ![Butterflies of one cell at tt, from the snm bench](doc/figures/butterfly_tt.png)
 

@@ -57,7 +57,7 @@ All timing is at 50 MHz (20 ns cycle), with the reference edge the 50% point of 
 | Corner | Process, supply, temperature | Read access (ns) | Input setup (ns) | Input hold (ns) |
 |---|---|---|---|---|
 | tt | tt, 1.80 V, 27 C | 1.21 | 0.192 | -0.047 |
-| ss_cold | ss, 1.62 V, -40 C | 1.77 | 0.342 | -0.036 |
+| ss_cold | ss, 1.62 V, -40 C | 1.76 | 0.342 | -0.036 |
 | ss_hot | ss, 1.62 V, 125 C | 1.74 | 0.279 | -0.069 |
 | ff_cold | ff, 1.98 V, -40 C | 0.86 | 0.141 | -0.031 |
 | sf_hot | sf, 1.62 V, 125 C | 1.50 | 0.246 | -0.054 |
@@ -66,7 +66,7 @@ Read access runs from the clock edge to the last crossing of half supply by any 
 
 ## Power
 
-Average power at 50 MHz with alternating reads and writes of changing words is 176.2 uW at tt, 1.8 V and 27 C (`power` bench, extracted slice), against the specification's 200 uW. At ff, 1.98 V and 125 C the same bench gave 298.5 uW in a hand run with the extracted slice (`make -j5 crossings`), which no row bounds.
+Average power at 50 MHz with alternating reads and writes of changing words is 176.5 uW at tt, 1.8 V and 27 C (`power` bench, extracted slice), against the specification's 200 uW. At ff, 1.98 V and 125 C the same bench gave 298.5 uW in a hand run with the extracted slice (`make -j5 crossings`), which no row bounds.
 
 ## Write margin
 
@@ -107,14 +107,14 @@ All results below come from the sign-off run of `.ci/run` on a fresh clone of th
 | Row | Limit | Result | Worst corner | Source |
 |---|---|---|---|---|
 | Pattern bit errors, both modes | 0 bits | 0 at every corner | all five | extracted slice, driven through the sequencer |
-| Read access | at most 5 ns | 1.77 ns | ss_cold | extracted slice |
-| Bitline split at sense enable | at least 100 mV | 709.8 mV | ss_hot | extracted slice |
-| Average power, tt | at most 200 uW | 176.2 uW | tt | extracted slice |
+| Read access | at most 5 ns | 1.76 ns | ss_cold | extracted slice |
+| Bitline split at sense enable | at least 100 mV | 708.6 mV | ss_hot | extracted slice |
+| Average power, tt | at most 200 uW | 176.5 uW | tt | extracted slice |
 | Sense amplifier offset, three sigma | within 40 mV | -20.1 to +22.2 mV | tt | schematic |
 | Normal-mode read SNM, mean minus three sigma | at least 50 mV | 108.9 mV | sf_hot | schematic |
 | Dependable-mode read SNM, mean minus three sigma | at least 1.25 times normal | 1.39 times (344.6 mV) | ss_cold | schematic |
-| Model access against transistors | within 15% | 6.1% | sf_hot | model and extracted slice |
-| Model split at sense enable, tt | at least 100 mV | 873.1 mV | tt | model |
+| Model access against transistors | within 15% | 4.0% | sf_hot | model and extracted slice |
+| Model split at sense enable, tt | at least 100 mV | 878.9 mV | tt | model |
 | Sequencer bench, reset test | 0 failures, 0 unknown outputs | 0 and 0 | one run | logic, Icarus |
 | Sequencer flow, sky130_fd_sc_hd | 0 violations, no negative slack | 0 violations, setup 0.955 ns, hold 0.214 ns | slow and fast together | OpenROAD |
 | Normal-mode write, share of the wordline pulse, mean plus three sigma (project row) | at most 70% | 22.4% | fs_hot | extracted slice, schematic control path |
@@ -124,7 +124,7 @@ The locked corners are tt (1.8 V, 27 C), ss at 1.62 V and both -40 and 125 C, ff
 
 ## The model
 
-`model/purl_pair_model.sv` is a real-number SystemVerilog model of the macro for timing budgets and logic benches. A read raises its wordline after `WORDLINE_NS`, the bitline split grows as the cell current over the bitline capacitance and stops at the supply, the latch resolves at `SENSE_ENABLE_NS` if the split exceeds the offset, and Q follows after the output delay of its edge plus a regeneration term. The model marks both cells of a pair column unknown when LINK is high over unequal rows or a write raises both wordlines over them, and loses every word when an input moves inside the latch window. The `model` bench takes every parameter at the corner from block runs on the extracted slice and compares the model's read access with the macro's. In the sign-off run the model's access came within 0.9% (ss_cold) to 6.1% (sf_hot) of the transistors', and its split at sense enable within 9% of the `read` bench's at every corner (650 against 710 mV at ss_hot, 873 against 904 mV at tt). The `model` bench also runs ten fixed-seed mismatch samples of the sense amplifier and senses at the offset's mean plus three sigma (22.9 to 24.4 mV across the locked corners), and it takes the latch window from the `latch_timing` deck at the corner. A few values are constants, each named in `benches/model.py` with its reason: the loads of the other seven bits in the column run, estimated from the leaves and the drawn slice's wiring; the 0.2 ns window on which the bit is timed when the control path senses earlier; the ten offset seeds; and the 20 ns cycle. The logic benches run the model with its default offset of 40 mV and window of 0.35 and 0.05 ns. The model does not time writes against the write pulse, so it cannot show a write failure. `make -j5 march`, a hand run outside CI, is a check of addressing and modes on the model, not evidence at the corner, since the model's splits stay far above its offset: March C- over every word in both modes and two backgrounds with unequal rows A and B through entry and exit gave 0 failures at all five corners' parameters, and its directed checks of the link and pair-write rules passed.
+`model/purl_pair_model.sv` is a real-number SystemVerilog model of the macro for timing budgets and logic benches. A read raises its wordline after `WORDLINE_NS`, the bitline split grows as the cell current over the bitline capacitance and stops at the supply, the latch resolves at `SENSE_ENABLE_NS` if the split exceeds the offset, and Q follows after the output delay of its edge plus a regeneration term. The model marks both cells of a pair column unknown when LINK is high over unequal rows or a write raises both wordlines over them, and loses every word when an input moves inside the latch window. The `model` bench takes every parameter at the corner from block runs on the extracted slice and compares the model's read access with the macro's. In the sign-off run the model's access came within 0.9% to 4.0% (sf_hot) of the transistors', and its split at sense enable was 878.9 mV at tt. The `model` bench also runs ten fixed-seed mismatch samples of the sense amplifier and senses at the offset's mean plus three sigma (22.9 to 24.4 mV across the locked corners), and it takes the latch window from the `latch_timing` deck at the corner. A few values are constants, each named in `benches/model.py` with its reason: the loads of the other seven bits in the column run, estimated from the leaves and the drawn slice's wiring; the 0.2 ns window on which the bit is timed when the control path senses earlier; the ten offset seeds; and the 20 ns cycle. The logic benches run the model with its default offset of 40 mV and window of 0.35 and 0.05 ns. The model does not time writes against the write pulse, so it cannot show a write failure. `make -j5 march`, a hand run outside CI, is a check of addressing and modes on the model, not evidence at the corner, since the model's splits stay far above its offset: March C- over every word in both modes and two backgrounds with unequal rows A and B through entry and exit gave 0 failures at all five corners' parameters, and its directed checks of the link and pair-write rules passed.
 
 ## Layout
 
