@@ -2,6 +2,7 @@
 
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
+comma := ,
 CELLS := bitcell7t precharge colmux_leg write_driver sense_amp output_latch \
          input_latch predecoder wl_driver ctrl_driver timing
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
@@ -28,13 +29,17 @@ SLICE_LEAVES := bitcell7t precharge colmux_leg write_driver sense_amp
 SLICE_LEVELS := spice/pair.spice spice/column.spice spice/column_slice.spice
 UNCOMMENT := sed -n -e 's/^\*\*\.subckt /.subckt /p' -e 's/^\*\*\.ends/.ends/p' -e '/^[xXmM+]/p' -e 's/^\*+ /+ /p'
 
+# gather a schematic in one file: a title, the leaf netlists of the prerequisites uncommented,
+# then the levels in spice/ passed through a filter
+gather = @mkdir -p $(@D); \
+	{ echo "* $(1) schematic, gathered by make from the leaf netlists and spice/$(3)"; \
+	  for leaf in $(filter build/xschem/%,$^); do $(UNCOMMENT) $$leaf; done; \
+	  cat $(filter spice/%,$^) | $(2); } > $@
+
 slice: build/slice/column_slice.spice build/slice/bench_leaves.spice build/benches/slice_stim.spice
 
 build/slice/column_slice.spice: $(SLICE_LEAVES:%=build/xschem/%.spice) $(SLICE_LEVELS)
-	@mkdir -p $(@D)
-	@{ echo "* column_slice schematic, gathered by make from the leaf netlists and spice/"; \
-	  for leaf in $(filter build/xschem/%,$^); do $(UNCOMMENT) $$leaf; done; \
-	  cat $(SLICE_LEVELS); } > $@
+	$(call gather,column_slice,cat)
 
 build/slice/bench_leaves.spice: build/xschem/output_latch.spice
 	@mkdir -p $(@D)
@@ -79,19 +84,13 @@ MACRO_LEVELS := spice/pair.spice spice/column.spice spice/column_slice.spice spi
                 spice/control.spice spice/row_periphery.spice spice/output_latches.spice spice/purl_pair.spice
 
 build/macro/purl_pair.spice: $(MACRO_LEAVES) $(MACRO_LEVELS)
-	@mkdir -p $(@D)
-	@{ echo "* purl_pair schematic, gathered by make from the leaf netlists and spice/, wire loads dropped"; \
-	  for leaf in $(MACRO_LEAVES); do $(UNCOMMENT) $$leaf; done; \
-	  cat $(MACRO_LEVELS) | sed '/^x[a-z0-9_]*_wire /d'; } > $@
+	$(call gather,purl_pair,sed '/^x[a-z0-9_]*_wire /d',$(comma) wire loads dropped)
 
 tiles: build/macro/purl_pair.spice build/macro/bit_tile.spice build/macro/row_periphery.spice build/macro/control.spice build/macro/output_latches.spice
 
 .SECONDEXPANSION:
 build/macro/%.spice: $$(TILE_INPUTS_$$*)
-	@mkdir -p $(@D)
-	@{ echo "* $* schematic, gathered by make from the leaf netlists and spice/"; \
-	  for leaf in $(filter build/xschem/%,$^); do $(UNCOMMENT) $$leaf; done; \
-	  cat $(filter spice/%,$^); } > $@
+	$(call gather,$*,cat)
 
 # picture the slice and the macro
 layout-png: build/layout/column_slice.gds build/layout/purl_pair.gds
