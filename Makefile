@@ -106,14 +106,10 @@ build/benches/pattern_controller.vvp: benches/pattern_controller.sv rtl/sequence
 	  -Ppattern_controller.REQUESTS='"$(abspath build/benches/pattern_requests.memh)"' \
 	  benches/pattern_controller.sv rtl/sequencer.sv
 
-# the macro bench runs the whole extracted macro, so its cells take flattened names
-build/benches/macro_stim.spice: measure/stimulus.py measure/sequence.py
-	@mkdir -p $(@D)
-	$(PYTHON) -m measure.stimulus macro $@ --macro
-
+# every macro bench runs the whole extracted macro, so its cells take flattened names
 build/benches/%_stim.spice: measure/stimulus.py measure/sequence.py
 	@mkdir -p $(@D)
-	$(PYTHON) -m measure.stimulus $* $@
+	$(PYTHON) -m measure.stimulus $* $@ --macro
 
 test: all
 	$(PYTHON) -m pytest -q tests

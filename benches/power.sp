@@ -2,7 +2,6 @@ purl-pair average power, alternating reads and writes
 
 * stimuli and the macro with its pin drivers and loads
 .include build/benches/power_stim.spice
-.include benches/macro_levels.spice
 .include benches/macro_fixture.spice
 
 .csparam supply_volts={vdd}

@@ -2,12 +2,11 @@ purl-pair read access and bitline split
 
 * stimuli and the macro with its pin drivers and loads
 .include build/benches/read_stim.spice
-.include benches/macro_levels.spice
 .include benches/macro_fixture.spice
 
 .control
 save v(clk_pin) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(xdut.sae) v(xdut.wl0)
-+ v(xdut.xbit0.bl_even) v(xdut.xbit0.blb_even) v(xdut.xbit7.bl_even) v(xdut.xbit7.blb_even)
++ v(xdut.xbit0_bl_even) v(xdut.xbit0_blb_even) v(xdut.xbit7_bl_even) v(xdut.xbit7_blb_even)
 tran 0.1n 130n
 
 * Reads at 50, 70, 90 and 110 ns toggle every bit of Q. measure/read_check.py judges each word at the
@@ -16,6 +15,6 @@ tran 0.1n 130n
 set wr_singlescale
 set wr_vecnames
 wrdata read.txt v(clk_pin) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(xdut.sae) v(xdut.wl0)
-+ v(xdut.xbit0.bl_even) v(xdut.xbit0.blb_even) v(xdut.xbit7.bl_even) v(xdut.xbit7.blb_even)
++ v(xdut.xbit0_bl_even) v(xdut.xbit0_blb_even) v(xdut.xbit7_bl_even) v(xdut.xbit7_blb_even)
 .endc
 .end

@@ -21,5 +21,4 @@ adrive [en_logic we_logic a4_logic a3_logic a2_logic a1_logic a0_logic
 .model pin_source dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.1n t_fall=0.1n
 
 * buffers, macro and loads, shared with the other macro benches
-.include benches/macro_levels.spice
 .include benches/macro_fixture.spice

@@ -37,7 +37,7 @@ def read_waves(folder, output):
     keep = (table["time"] >= 89.8e-9) & (table["time"] <= 92.3e-9)
     figure, axis = plt.subplots(figsize=(7, 3.4))
     for name, label in (("clk_pin", "CLK"), ("xdut.wl0", "WL0"), ("xdut.sae", "SAE"),
-                        ("xdut.xbit0.bl_even", "BL"), ("xdut.xbit0.blb_even", "BLB"), ("q0", "Q0")):
+                        ("xdut.xbit0_bl_even", "BL"), ("xdut.xbit0_blb_even", "BLB"), ("q0", "Q0")):
         axis.plot(table["time"][keep] * 1e9, waveform.column(table, name)[keep], label=label)
     axis.set_xlabel("ns")
     axis.set_ylabel("V")

@@ -109,8 +109,8 @@ def split_mv(table, cycles, vdd):
         if sense is None:
             raise ReadError(f"sense enable never rises in the read at {sequence.edge_ns(index):.0f} ns")
         for bit in SPLIT_BITS:
-            difference = (waveform.value_at(table, f"xdut.xbit{bit}.bl_even", sense)
-                          - waveform.value_at(table, f"xdut.xbit{bit}.blb_even", sense))
+            difference = (waveform.value_at(table, f"xdut.xbit{bit}_bl_even", sense)
+                          - waveform.value_at(table, f"xdut.xbit{bit}_blb_even", sense))
             splits.append(difference if (cycle.expected >> bit) & 1 else -difference)
     if not splits:
         raise ReadError("no read follows a known word, so no split was taken")

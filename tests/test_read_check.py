@@ -31,8 +31,8 @@ def ideal(access_ns=ACCESS_NS, late=None):
     for bit in range(sequence.BITS):
         table[f"q{bit}"] = numpy.zeros_like(time)
     for bit in read_check.SPLIT_BITS:
-        table[f"xdut.xbit{bit}.bl_even"] = numpy.full_like(time, VDD)
-        table[f"xdut.xbit{bit}.blb_even"] = numpy.full_like(time, VDD)
+        table[f"xdut.xbit{bit}_bl_even"] = numpy.full_like(time, VDD)
+        table[f"xdut.xbit{bit}_blb_even"] = numpy.full_like(time, VDD)
     for index, cycle in enumerate(reads):
         edge = sequence.edge_ns(index)
         table["clk_pin"] += VDD * ((time >= edge) & (time < edge + sequence.PERIOD_NS / 2))
@@ -41,7 +41,7 @@ def ideal(access_ns=ACCESS_NS, late=None):
         table["xdut.sae"][(time >= edge + SENSE_NS) & (time < edge + 2 * SENSE_NS)] = VDD
         for bit in read_check.SPLIT_BITS:
             side = "blb_even" if (cycle.expected >> bit) & 1 else "bl_even"
-            table[f"xdut.xbit{bit}.{side}"][(time >= edge + SENSE_NS / 2) & (time < edge + 2 * SENSE_NS)] = VDD - SPLIT_V
+            table[f"xdut.xbit{bit}_{side}"][(time >= edge + SENSE_NS / 2) & (time < edge + 2 * SENSE_NS)] = VDD - SPLIT_V
         for bit in range(sequence.BITS):
             delay = late.get((index, bit), access_ns)
             table[f"q{bit}"][time >= edge + delay] = VDD * ((cycle.expected >> bit) & 1)
@@ -104,8 +104,8 @@ def test_output_that_never_moves_has_no_access():
 def test_swapped_bitlines_give_a_negative_split():
     table = ideal()
     for bit in read_check.SPLIT_BITS:
-        table[f"xdut.xbit{bit}.bl_even"], table[f"xdut.xbit{bit}.blb_even"] = (
-            table[f"xdut.xbit{bit}.blb_even"], table[f"xdut.xbit{bit}.bl_even"])
+        table[f"xdut.xbit{bit}_bl_even"], table[f"xdut.xbit{bit}_blb_even"] = (
+            table[f"xdut.xbit{bit}_blb_even"], table[f"xdut.xbit{bit}_bl_even"])
     assert read_check.split_mv(table, cycles(), VDD) == pytest.approx(-1000 * SPLIT_V, abs=1)
 
 
