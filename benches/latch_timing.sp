@@ -1,6 +1,6 @@
 purl-pair input latch setup and hold
 
-.include spice/wires.spice
+.include build/benches/drawn_loads.spice
 
 * supplies, macro apart from the bench cells
 vmacro vdd_macro 0 {vdd}
@@ -73,7 +73,7 @@ cpre pre_n 0 30f
 csel sel 0 30f
 cseln sel_n 0 30f
 csae sae 0 50f
-xwen_wire wen control_wire
+cwen_drawn wen 0 {drawn_wen}
 
 * predecoder and the eight wordline drivers
 xdecode a1_latched a2_latched a3_latched a4_latched pair_latched we_latched wlen ena enb
@@ -116,7 +116,7 @@ cctrl5 ctrl5 0 80f
 cctrl6 ctrl6 0 80f
 cctrl7 ctrl7 0 80f
 
-* write drivers on the data latches, with the drawn slice's 1.8 fF of D wiring
+* write drivers on the data latches, with the drawn wiring of the latched data lines
 * and data lines held by a precharge in place of the selected column's
 xwrite0 dl0 dlb0 d0_latched wen vdd_macro 0 write_driver
 xwrite1 dl1 dlb1 d1_latched wen vdd_macro 0 write_driver
@@ -126,14 +126,14 @@ xwrite4 dl4 dlb4 d4_latched wen vdd_macro 0 write_driver
 xwrite5 dl5 dlb5 d5_latched wen vdd_macro 0 write_driver
 xwrite6 dl6 dlb6 d6_latched wen vdd_macro 0 write_driver
 xwrite7 dl7 dlb7 d7_latched wen vdd_macro 0 write_driver
-cdwire0 d0_latched 0 1.8f
-cdwire1 d1_latched 0 1.8f
-cdwire2 d2_latched 0 1.8f
-cdwire3 d3_latched 0 1.8f
-cdwire4 d4_latched 0 1.8f
-cdwire5 d5_latched 0 1.8f
-cdwire6 d6_latched 0 1.8f
-cdwire7 d7_latched 0 1.8f
+cdwire0 d0_latched 0 {drawn_data}
+cdwire1 d1_latched 0 {drawn_data}
+cdwire2 d2_latched 0 {drawn_data}
+cdwire3 d3_latched 0 {drawn_data}
+cdwire4 d4_latched 0 {drawn_data}
+cdwire5 d5_latched 0 {drawn_data}
+cdwire6 d6_latched 0 {drawn_data}
+cdwire7 d7_latched 0 {drawn_data}
 xprecharge0 dl0 dlb0 pre_n vdd_macro precharge
 xprecharge1 dl1 dlb1 pre_n vdd_macro precharge
 xprecharge2 dl2 dlb2 pre_n vdd_macro precharge

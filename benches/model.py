@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure import model_fit, read_check, sequence, waveform  # noqa: E402
+from measure import model_fit, read_check, sequence, stimulus, waveform  # noqa: E402
 
 ROOT = Path.cwd()
 SPICEINIT = """set num_threads=1
@@ -33,12 +33,12 @@ SHORTEST_WINDOW_NS = 0.2
 MARCH = ["normal_failures", "dependable_failures", "reads", "conflicts", "violations", "failures",
          "rule_checks", "rule_failures", "rule_conflicts"]
 
-# Loads of the other seven bits that the column run adds to its own: the odd columns' wordline
-# wire (6.2 fF) with 14 access gates of 0.8 fF, the SAE wire (8.5 fF) with seven sense amplifiers
-# and output latches of about 3 fF, the PRE_N wire (8.5 fF) with 14 precharges of about 2 fF.
-OTHER_WORDLINE_FF = 6.2 + 14 * 0.8
-OTHER_SAE_FF = 8.5 + 7 * 3.0
-OTHER_PRE_N_FF = 8.5 + 14 * 2.0
+# Gates of the other seven bits that the column run adds to their drawn wiring: 14 cells of 0.8 fF on
+# a wordline, seven sense amplifiers and output latches of about 3 fF on SAE, 14 precharges of about
+# 2 fF on PRE_N.
+OTHER_WORDLINE_GATES_FF = 14 * 0.8
+OTHER_SAE_GATES_FF = 7 * 3.0
+OTHER_PRE_N_GATES_FF = 14 * 2.0
 
 # Ten offset samples at fixed seeds, about 5 s each, give the sigma to about a quarter.
 OFFSET_SEEDS = range(1, 11)
@@ -78,22 +78,27 @@ def block(folder, name, values=None):
     return model_fit.printed(text, BLOCKS[name])
 
 
-def drawn_loads():
-    """Wiring of the drawn slice on each line that the control path drives, in fF."""
+def other_bits_wiring():
+    """Drawn wiring of the other seven bits on each line that the column run drives, in fF: the whole
+    macro's extracted wiring of the line less the bit tile's own."""
     netlist = Path(environment("SIGNOFF_NETLIST")).read_text()
 
-    def load(*nets):
-        return sum(model_fit.net_capacitance_ff(netlist, "column_slice", net) for net in nets) / len(nets)
+    def other(macro_nets, tile_net):
+        macro = sum(model_fit.net_capacitance_ff(netlist, "purl_pair", net) for net in macro_nets) / len(macro_nets)
+        return macro - model_fit.net_capacitance_ff(netlist, "bit_tile", tile_net)
 
     return {
-        "wordline": load(*[f"WL{row}" for row in range(16)]),
-        "ctrl": load(*[f"CTRL{pair}" for pair in range(8)]),
-        "sae": load("SAE"),
-        "pre_n": load("PRE_N"),
-        "sel": load("SEL"),
-        "sel_n": load("SEL_N"),
-        "wen": load("WEN"),
+        "wordline": other(["wl0", "wl2", "wl4"], "WL0"),
+        "sae": other(["sae"], "SAE"),
+        "pre_n": other(["pre_n"], "PRE_N"),
     }
+
+
+def array_contents(folder):
+    """Every cell of the extracted macro at 1, so that rows A and B of each pair agree when linked."""
+    cells = [[1] * sequence.COLUMNS for _ in range(sequence.ROWS)]
+    lines = stimulus.initial_conditions(cells, naming="macro")
+    (folder / "control_cells.spice").write_text("* array contents of the control run\n" + "\n".join(lines) + "\n")
 
 
 def transistor_read(folder):
@@ -129,13 +134,13 @@ def latch_window(folder):
     return model_fit.printed(spice(folder, "latch_timing", bench_deck("latch_timing")), ["setup_ns", "hold_ns"])
 
 
-def column_run(folder, control, drawn):
+def column_run(folder, control, wiring):
     """The bit, its sense enable and wordline fall moved until they follow the wordline rise as in
     the control run."""
     loads = {
-        "other_wordline": (7 * drawn["wordline"] + OTHER_WORDLINE_FF) * 1e-15,
-        "other_sae": (7 * drawn["sae"] + OTHER_SAE_FF) * 1e-15,
-        "other_pre_n": (7 * drawn["pre_n"] + OTHER_PRE_N_FF) * 1e-15,
+        "other_wordline": (wiring["wordline"] + OTHER_WORDLINE_GATES_FF) * 1e-15,
+        "other_sae": (wiring["sae"] + OTHER_SAE_GATES_FF) * 1e-15,
+        "other_pre_n": (wiring["pre_n"] + OTHER_PRE_N_GATES_FF) * 1e-15,
     }
     window = control["sense_enable_ns"] - control["wordline_ns"]
     fall = control["wordline_fall_ns"]
@@ -215,12 +220,13 @@ def main():
     (folder / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
     supply_v = float(environment("SIGNOFF_VDD"))
 
-    # block runs with the drawn slice's wiring, and the model's parameters
-    drawn = drawn_loads()
-    for name, value in drawn.items():
-        log(f"drawn slice wiring on {name}: {value:.2f} fF")
-    control = block(folder, "control", {f"drawn_{name}": 8 * value * 1e-15 for name, value in drawn.items()})
-    column = column_run(folder, control, drawn)
+    # block runs on the extracted macro and bit tile, and the model's parameters
+    wiring = other_bits_wiring()
+    for name, value in wiring.items():
+        log(f"drawn wiring of the other bits on {name}: {value:.2f} fF")
+    array_contents(folder)
+    control = block(folder, "control")
+    column = column_run(folder, control, wiring)
     cell = block(folder, "cell")
 
     # offset at mean plus three sigma, and the latch window, at this corner

@@ -1,6 +1,6 @@
 purl-pair column periphery timing
 
-.include spice/wires.spice
+.include build/benches/drawn_loads.spice
 .include spice/pair.spice
 .include spice/column.spice
 .param wlpulse=0.17n
@@ -46,8 +46,10 @@ xeven bl0 blb0 dl dlb sel sel_n pre_n wl0 wl1 wl2 0 wl4 0 0 0 0 0 0 0 0 0 0 0
 + ctrl0 0 0 0 0 0 0 0 vdd_bit 0 column
 xodd bl1 blb1 dl dlb sel_n sel pre_n wl0 wl1 wl2 0 wl4 0 0 0 0 0 0 0 0 0 0 0
 + ctrl0 0 0 0 0 0 0 0 vdd_bit 0 column
-xeven_wire bl0 blb0 bitline_wire
-xodd_wire bl1 blb1 bitline_wire
+cbl0_drawn bl0 0 {drawn_bitline}
+cblb0_drawn blb0 0 {drawn_bitline}
+cbl1_drawn bl1 0 {drawn_bitline}
+cblb1_drawn blb1 0 {drawn_bitline}
 
 * data lines with the drawn slice's wiring, write driver, sense amplifier, output latch and pin load
 cdl dl 0 2.98f

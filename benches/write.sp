@@ -1,6 +1,6 @@
 purl-pair write margin of one cell and of a linked pair
 
-.include spice/wires.spice
+.include build/benches/drawn_loads.spice
 
 * supplies, macro apart from the bench cells
 vmacro vdd_macro 0 {vdd}
@@ -19,54 +19,54 @@ vmode mode 0 {linked * vdd}
 vdata data 0 {data * vdd}
 cclk_latches clk_pin 0 32.3f
 
-* timing and column select, wired as in the macro
+* timing and column select, with the drawn wiring of each line in the extracted macro less the slice's
 xtiming clk_pin vdd_macro vdd_macro 0 pre_n wlen sae wen sel sel_n vdd_macro 0 timing
-xpre_n_wire pre_n control_wire
-xsae_wire sae control_wire
-xwen_wire wen control_wire
-xsel_wire sel control_wire
-xsel_n_wire sel_n control_wire
+cpre_n_drawn pre_n 0 {drawn_pre_n}
+csae_drawn sae 0 {drawn_sae}
+cwen_drawn wen 0 {drawn_wen}
+csel_drawn sel 0 {drawn_sel}
+csel_n_drawn sel_n 0 {drawn_sel_n}
 
 * row decode and the selected pair's wordline driver, the other rows held low
 xdecode 0 0 0 0 mode vdd_macro wlen ena enb
 + pairsel0 pairsel1 pairsel2 pairsel3 pairsel4 pairsel5 pairsel6 pairsel7 vdd_macro 0 predecoder
 xrow0 pairsel0 ena enb wl0 wl1 vdd_macro 0 wl_driver
-xwl0_odd wl0 wordline_wire
-xwl1_odd wl1 wordline_wire
+cwl0_drawn wl0 0 {drawn_wordline}
+cwl1_drawn wl1 0 {drawn_wordline}
 
 * link control
 xctrl mode ctrl0 ctrl1 ctrl2 ctrl3 ctrl4 ctrl5 ctrl6 ctrl7 vdd_macro 0 ctrl_driver
-xctrl0_wire ctrl0 ctrl_wire
-xctrl1_wire ctrl1 ctrl_wire
-xctrl2_wire ctrl2 ctrl_wire
-xctrl3_wire ctrl3 ctrl_wire
-xctrl4_wire ctrl4 ctrl_wire
-xctrl5_wire ctrl5 ctrl_wire
-xctrl6_wire ctrl6 ctrl_wire
-xctrl7_wire ctrl7 ctrl_wire
+cctrl0_drawn ctrl0 0 {drawn_ctrl}
+cctrl1_drawn ctrl1 0 {drawn_ctrl}
+cctrl2_drawn ctrl2 0 {drawn_ctrl}
+cctrl3_drawn ctrl3 0 {drawn_ctrl}
+cctrl4_drawn ctrl4 0 {drawn_ctrl}
+cctrl5_drawn ctrl5 0 {drawn_ctrl}
+cctrl6_drawn ctrl6 0 {drawn_ctrl}
+cctrl7_drawn ctrl7 0 {drawn_ctrl}
 
 * bit 0: the drawn slice, selected, and the odd column's precharge and mux leg
 xslice bl blb dl dlb sel_n sel pre_n wl0 wl1 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + ctrl0 ctrl1 ctrl2 ctrl3 ctrl4 ctrl5 ctrl6 ctrl7 data wen sae so so_n vdd_macro 0 column_slice
 xodd_precharge bl_odd blb_odd pre_n vdd_macro precharge
 xodd_mux bl_odd blb_odd dl dlb sel sel_n vdd_macro 0 colmux_leg
-xodd_wire bl_odd blb_odd bitline_wire
+cbl_odd_drawn bl_odd 0 {drawn_bitline}
+cblb_odd_drawn blb_odd 0 {drawn_bitline}
 xlatch so so_n sae q vdd_macro 0 output_latch
 xload q 0 0 vdd_bench vdd_bench qbar sky130_fd_sc_hd__inv_2
 cq q 0 10f
 
 * The rest of the macro loads each line by the input charge of its leaves over the supply
-* (at fs and tt within 10%) and by the drawn wiring of the seven other slices.
-* precharge 1.7 fF, seven slices 1.6 fF each
-cpre_n_other pre_n 0 35f
-* Each select line meets seven mux legs on SEL (4.7 fF) and seven on SEL_N (2.3 fF), and
-* seven slices' SEL_N (1.52 fF) or SEL (1.76 fF) wiring.
-csel_other sel 0 59.6f
-csel_n_other sel_n 0 61.3f
-* write driver 5.8 fF, seven slices 1.38 fF each
-cwen_other wen 0 50f
-* sense amplifier with its output latch 7.2 fF, seven slices 1.85 fF each
-csae_other sae 0 63f
+* (at fs and tt within 10%), beside the drawn wiring above.
+* 15 precharges of 1.7 fF less the odd column's here
+cpre_n_other pre_n 0 23.8f
+* Each select line meets seven mux legs on SEL (4.7 fF) and seven on SEL_N (2.3 fF).
+csel_other sel 0 47.3f
+csel_n_other sel_n 0 50.7f
+* seven write drivers of 5.8 fF
+cwen_other wen 0 40.3f
+* seven sense amplifiers with their output latches of 7.2 fF
+csae_other sae 0 50.1f
 * wordline driver 3.2 fF on each enable and 8.2 fF on its pair select
 cena_other ena 0 22.4f
 cenb_other enb 0 22.4f
@@ -77,18 +77,18 @@ cpairsel4 pairsel4 0 8.2f
 cpairsel5 pairsel5 0 8.2f
 cpairsel6 pairsel6 0 8.2f
 cpairsel7 pairsel7 0 8.2f
-* access gate 0.74 fF on 15 cells, seven slices 0.79 fF each
-cwl0_other wl0 0 16.6f
-cwl1_other wl1 0 16.6f
-* link gates 3.6 fF a pair on 15 pairs, seven slices 0.43 fF each
-cctrl0_other ctrl0 0 57f
-cctrl1_other ctrl1 0 57f
-cctrl2_other ctrl2 0 57f
-cctrl3_other ctrl3 0 57f
-cctrl4_other ctrl4 0 57f
-cctrl5_other ctrl5 0 57f
-cctrl6_other ctrl6 0 57f
-cctrl7_other ctrl7 0 57f
+* access gates of 0.74 fF on 15 cells
+cwl0_other wl0 0 11.1f
+cwl1_other wl1 0 11.1f
+* link gates of 3.6 fF a pair on 15 pairs
+cctrl0_other ctrl0 0 54f
+cctrl1_other ctrl1 0 54f
+cctrl2_other ctrl2 0 54f
+cctrl3_other ctrl3 0 54f
+cctrl4_other ctrl4 0 54f
+cctrl5_other ctrl5 0 54f
+cctrl6_other ctrl6 0 54f
+cctrl7_other ctrl7 0 54f
 
 * Pair 0 holds the opposite of the data in both rows. Every pair holds equal rows, so that
 * the links join matching nodes.

@@ -1,9 +1,4 @@
-* Model bench: one bit of the word, the drawn slice extracted beside an odd column
-
-.include spice/wires.spice
-.include spice/pair.spice
-.include spice/column.spice
-.include spice/bit.spice
+* Model bench: one bit of the word, the drawn bit tile extracted with its output latch
 
 * supplies, bit apart from the bench cells
 vmacro vdd_macro 0 {vdd}
@@ -59,16 +54,17 @@ csae sae 0 {other_sae}
 cpre_n pre_n 0 {other_pre_n}
 
 * the bit, with the even column selected
-xbit wl0 low wl2 low wl4 low low low low low low low low low low low
-+ low low ctrl2 low low low low low pre_n sel sel_n low low sae q vdd_macro 0 bit
+xtile wl0 low wl2 low wl4 low low low low low low low low low low low
++ low low ctrl2 low low low low low pre_n sel sel_n low low sae so so_n vdd_macro 0 bit_tile
+xlatch so so_n sae q vdd_macro 0 output_latch
 xload q 0 0 vdd_bench vdd_bench qbar sky130_fd_sc_hd__inv_2
 cq q 0 10f
 
 * stored bits: rows 0, 4 and 5 hold 1, row 2 holds 0, in both columns
-.ic v(xbit.xeven.xcolumn_xpair0_qa)={vdd} v(xbit.xodd.xpair0.qa)={vdd}
-.ic v(xbit.xeven.xcolumn_xpair1_qa)=0 v(xbit.xodd.xpair1.qa)=0
-.ic v(xbit.xeven.xcolumn_xpair2_qa)={vdd} v(xbit.xodd.xpair2.qa)={vdd}
-.ic v(xbit.xeven.xcolumn_xpair2_qbb)={vdd} v(xbit.xodd.xpair2.qbb)={vdd}
+.ic v(xtile.xeven_xcolumn_xpair0_qa)={vdd} v(xtile.xodd_xpair0_qa)={vdd}
+.ic v(xtile.xeven_xcolumn_xpair1_qa)=0 v(xtile.xodd_xpair1_qa)=0
+.ic v(xtile.xeven_xcolumn_xpair2_qa)={vdd} v(xtile.xodd_xpair2_qa)={vdd}
+.ic v(xtile.xeven_xcolumn_xpair2_qbb)={vdd} v(xtile.xodd_xpair2_qbb)={vdd}
 
 .csparam half_supply={vdd/2}
 .csparam low_share={vdd/10}
@@ -76,10 +72,10 @@ cq q 0 10f
 
 .control
 set num_threads=1
-save v(xbit.bl_even) v(xbit.blb_even) v(wl0) v(wl2) v(wl4) v(sae) v(q)
+save v(xtile.bl_even) v(xtile.blb_even) v(wl0) v(wl2) v(wl4) v(sae) v(q)
 tran 0.01n 64n
-let split = v(xbit.bl_even) - v(xbit.blb_even)
-let unsplit = v(xbit.blb_even) - v(xbit.bl_even)
+let split = v(xtile.bl_even) - v(xtile.blb_even)
+let unsplit = v(xtile.blb_even) - v(xtile.bl_even)
 
 * bitline slope between 100 and 300 mV of split, normal read 1
 meas tran normal_100 trig v(wl0) val=$&half_supply td=14n rise=1 targ split val=0.1 td=14n rise=1
