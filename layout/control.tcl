@@ -47,7 +47,11 @@ proc feed_pin {net x top} {
 # two, each column with two feed slots for the D inputs at its left. Row B is
 # row A turned over, so that every pin of a column meets its twin at the same
 # x: all of row A's tracks lie below the clock and all of row B's above it.
-set latch_n {CLKN CLK VSS D - CLKN< X CLK> - Q VSS X Q}
+# The nfet stacks run in the opposite order to the pfet stacks, so that each
+# latch's CLKN drives one shared gate. Row A's CLKN track lies at the edge of
+# the channel and row B's next to its D track, away from the latch outputs,
+# since CLKN toggles every cycle.
+set latch_n {CLKN CLK VSS Q< - CLK X CLKN - D> VSS X Q}
 set latch_p {CLKN CLK*0.42 VDD D - CLK*0.42 X CLKN*0.42 - Q*0.42 VDD X Q}
 set columns {
     D0 D1  D2 D3  D4 D5  D6 D7  A1 A2  A3 A4  PAIR LINK  EN A0  WE {}
@@ -61,7 +65,7 @@ load control
 set edge 0.33
 row_new A $edge 1 0.42 0.84 1
 set channel [expr {$edge + $row(A,vdd) + 0.6}]
-set last [track_set {A_D A_CLKN A_X A_Q CLK B_D B_CLKN B_X B_Q} $channel]
+set last [track_set {A_CLKN A_D A_X A_Q CLK B_D B_CLKN B_X B_Q} $channel]
 row_new B 0 -1 0.42 0.84 1
 set row(B,base) [expr {$last + 0.6 + $row(B,vdd)}]
 
@@ -120,11 +124,11 @@ set stages {
     {REP3_N REP2 - VDD VSS} {REP3_N REP2 VDD VDD REP3_N} 0.49 0.42
     {SENSE REP3_N VSS} {SENSE REP3_N VDD} 0.66 1.98
     {VSS SENSE/0.8 VSS} {VDD SENSE/0.8 VDD} 0.7 0.7
-    {SENSE_D SENSE/1.2 VSS} {SENSE_D SENSE VDD} 0.42 0.42
+    {SENSE_D SENSE/1.0 - WE_N - CLK VSS} {SENSE_D SENSE VDD WE_N SENSE_D CLK VDD} 0.42 0.42
     {SENSE_LATE SENSE_D VSS} {SENSE_LATE SENSE_D VDD} 0.42 0.84
     {SAE_N SENSE_LATE - WE_N - CLK VSS} {SAE_N SENSE_LATE VDD WE_N SAE_N CLK VDD} 1.26 0.84
     {sae SAE_N VSS} {sae SAE_N VDD} 2 4
-    {WR1 SENSE/0.7 VSS} {WR1 SENSE/0.7 VDD} 0.42 0.42
+    {WR1 SENSE/0.7 - we_latched - CLK VSS} {WR1 SENSE/0.7 VDD we_latched WR1 CLK VDD} 0.42 0.42
     {WRITE_STOP WR1/0.7 VSS} {WRITE_STOP WR1/0.7 VDD} 0.42 0.42
     {OFF1 WRITE_STOP/0.8 VSS} {OFF1 WRITE_STOP/0.8 VDD} 0.42 0.42
     {OFF2 OFF1/0.8 VSS} {OFF2 OFF1/0.8 VDD} 0.42 0.42

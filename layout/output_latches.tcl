@@ -371,7 +371,9 @@ set edge 0.33
 
 # Rows and channel
 # Row A holds the SAE inverter and the two set and reset gates, row B above it
-# (turned over) the pull-downs, the latch and the output inverter.
+# (turned over) the output inverter and the latch with its set and reset
+# pull-downs. Each keeper pfet stands in series with a pfet that SET or RESET
+# turns off, so that the pull-down flips the latch without a fight.
 row_new A $edge 1 0.64 1.26
 set channel [expr {$edge + $row(A,vdd) + 0.6}]
 set last [track_set {SAE_N SAE SET Q SO SO_N RESET - QB QI} $channel]
@@ -389,15 +391,15 @@ for {set bit 0} {$bit < $bit_count} {incr bit} {
 
     # draw row A
     set x [expr {$x0 + 0.8}]
-    set x [row_group A $x {SAE_N SAE VSS} {SAE_N SAE VDD} 0.64 0.84]
-    set x [row_group A [expr {$x + 0.3}] {SET SO_N VSS SAE_N SET} {SET SO_N - SAE_N VDD} 0.42 1.26]
-    set x [row_group A [expr {$x + 0.3}] {RESET SAE_N VSS SO RESET} {VDD SAE_N - SO RESET} 0.42 1.26]
+    set x [row_group A $x {SAE_N SAE VSS} {SAE_N SAE VDD} 0.64 0.42]
+    set x [row_group A [expr {$x + 0.3}] {SET SO_N VSS SAE_N SET} {SET SO_N - SAE_N VDD} 0.42 1.0]
+    set x [row_group A [expr {$x + 0.3}] {RESET SAE_N VSS SO RESET} {VDD SAE_N - SO RESET} 0.42 1.0]
     set q_x [expr {$x + 0.7}]
 
     # draw row B around the SO and SO_N feeds
-    set x [row_group B [expr {$x0 + 0.8}] {Q QB VSS} {Q QB VDD} 0.65 1.3]
-    set x [row_group B [expr {$x0 + $so_n_x + 0.85}] {QB SET VSS RESET QI} {} 1.0 0]
-    set x [row_group B [expr {$x + 0.3}] {QI QB VSS QI QB} {QI QB VDD QI QB} 0.42 0.84]
+    set x [row_group B [expr {$x0 + 0.8}] {Q QB VSS} {Q QB VDD} 1.0 1.3]
+    set x [row_group B [expr {$x0 + $so_n_x + 0.85}] \
+        {VSS QB*0.42 QI RESET*0.64 VSS SET*0.64 QB QI*0.42 VSS} {QI QB - RESET VDD SET - QI QB} 1.0 1.3]
 
     # feed SO and SO_N down from the top edge and Q down to the bottom edge
     pin_add SO [expr {$x0 + $so_x}] $height
