@@ -7,10 +7,10 @@ CELLS := bitcell7t precharge colmux_leg write_driver sense_amp output_latch \
          input_latch predecoder wl_driver ctrl_driver timing
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 STIMULI := build/benches/pattern_stim.spice build/benches/read_stim.spice build/benches/power_stim.spice \
-           build/benches/macro_stim.spice \
+           build/benches/macro_stim.spice build/benches/drawn_loads.spice \
            build/benches/pattern_controller.vvp
 
-.PHONY: all netlists stimuli slice layout tiles test check demo plots sweep-cell half-select crossings march latch-timing clean
+.PHONY: all netlists stimuli slice layout tiles test check demo plots sweep-cell half-select crossings march latch-timing clean energy
 
 all: netlists stimuli slice layout tiles
 
@@ -77,14 +77,13 @@ TILE_INPUTS_row_periphery := $(call leaves,predecoder wl_driver ctrl_driver) spi
 TILE_INPUTS_control := $(call leaves,input_latch timing) spice/control.spice
 TILE_INPUTS_output_latches := $(call leaves,output_latch) spice/output_latches.spice
 
-# the whole macro's schematic for the drawn top, without the estimated wire loads that the drawn
-# layout carries itself
+# the whole macro's schematic for the drawn top
 MACRO_LEAVES := $(call leaves,$(CELLS))
 MACRO_LEVELS := spice/pair.spice spice/column.spice spice/column_slice.spice spice/bit.spice spice/bit_tile.spice \
                 spice/control.spice spice/row_periphery.spice spice/output_latches.spice spice/purl_pair.spice
 
 build/macro/purl_pair.spice: $(MACRO_LEAVES) $(MACRO_LEVELS)
-	$(call gather,purl_pair,sed '/^x[a-z0-9_]*_wire /d',$(comma) wire loads dropped)
+	$(call gather,purl_pair,cat)
 
 tiles: build/macro/purl_pair.spice build/macro/bit_tile.spice build/macro/row_periphery.spice build/macro/control.spice build/macro/output_latches.spice
 
@@ -105,6 +104,17 @@ build/benches/pattern_controller.vvp: benches/pattern_controller.sv rtl/sequence
 	iverilog -g2012 -s pattern_controller -o $@ \
 	  -Ppattern_controller.REQUESTS='"$(abspath build/benches/pattern_requests.memh)"' \
 	  benches/pattern_controller.sv rtl/sequencer.sv
+
+# the block benches take the drawn wiring of the macro's lines from its extraction, less one slice's
+build/extracted/purl_pair.spice: build/layout/purl_pair.gds build/macro/purl_pair.spice
+	signoff extract signoff/macro.toml purl_pair
+
+build/extracted/column_slice.spice: build/layout/column_slice.gds build/slice/column_slice.spice
+	signoff extract signoff/column_slice.toml column_slice
+
+build/benches/drawn_loads.spice: measure/drawn_loads.py build/extracted/purl_pair.spice build/extracted/column_slice.spice
+	@mkdir -p $(@D)
+	$(PYTHON) -m measure.drawn_loads build/extracted/purl_pair.spice build/extracted/column_slice.spice $@
 
 # every macro bench runs the whole extracted macro, so its cells take flattened names
 build/benches/%_stim.spice: measure/stimulus.py measure/sequence.py
@@ -205,3 +215,58 @@ plots: layout-png
 
 clean:
 	rm -rf build
+
+# random workload through the sequencer on the whole extracted macro, with the quiet-cell check,
+# outside CI (make -j2 workload runs both corners side by side); a failed run is kept in the record
+WORKLOAD_CORNERS := tt ss_cold
+
+.PHONY: workload
+stimuli: build/benches/workload_stim.spice build/benches/workload_controller.vvp
+build/benches/workload_stim.spice: measure/workload.py
+
+build/benches/workload_controller.vvp: benches/pattern_controller.sv rtl/sequencer.sv build/benches/workload_stim.spice
+	iverilog -g2012 -s pattern_controller -o $@ \
+	  -Ppattern_controller.REQUESTS='"$(abspath build/benches/workload_requests.memh)"' \
+	  benches/pattern_controller.sv rtl/sequencer.sv
+
+workload: $(WORKLOAD_CORNERS:%=build/workload/%.txt)
+	@cat $^
+
+build/workload/%.txt: all
+	@mkdir -p $(@D)
+	@echo "workload: whole extracted macro at $*"
+	@signoff sim signoff/purl_pair.toml workload --corner $* --samples 0 --out $(@D)/$* > $(@D)/$*.log 2>&1 \
+	  && { head -1 $(@D)/$*.log; grep -h '^quiet cell: ' $(@D)/$*/spec/workload/$*/post.log || true; } > $@ \
+	  || echo "workload $*: failed, see $(@D)/$*.log" > $@
+
+# power of each block of the extracted macro and the charge of its drawn wiring at tt, outside CI
+energy: all
+	@mkdir -p build/energy
+	signoff sim signoff/purl_pair.toml energy --corner tt --out build/energy > build/energy/energy.log 2>&1 \
+	  || { cat build/energy/energy.log; exit 1; }
+	@head -1 build/energy/energy.log | tr ',' '\n'
+
+# the read with the macro's wiring resistance extracted against the capacitance-only read, at the
+# slow cold corner, outside CI (make -j2 read-rc runs both side by side); a failed read stops the target
+.PHONY: read-rc
+READ_RC_CORNER := ss_cold
+
+read-rc: build/read_rc/c.txt build/read_rc/rc.txt
+	@echo "read-rc: read at $(READ_RC_CORNER), capacitance only, then with resistance, then the change"
+	@for file in $^; do echo "$$file:"; sed 's/^/  /' $$file; done
+	@awk -F' = ' '{ value[FILENAME, $$1] = $$2 } END { \
+	  printf "access_ns change = %+.4f\nsplit_mv change = %+.2f\n", \
+	    value["$(word 2,$^)", "access_ns"] - value["$(word 1,$^)", "access_ns"], \
+	    value["$(word 2,$^)", "split_mv"] - value["$(word 1,$^)", "split_mv"] }' $^
+
+build/read_rc/c.txt: CONFIG := signoff/purl_pair.toml
+build/read_rc/rc.txt: CONFIG := benches/purl_pair_rc.toml
+build/read_rc/%.txt: all
+	@mkdir -p $(@D)
+	@echo "read-rc: $(CONFIG) read at $(READ_RC_CORNER)"
+	@signoff sim $(CONFIG) read --corner $(READ_RC_CORNER) --out $(@D)/$* > $(@D)/$*.log 2>&1 \
+	  || { echo "read-rc: the $(CONFIG) read failed, see $(@D)/$*.log"; exit 1; }
+	@grep -E '^(access_ns|split_mv) = [-+0-9.eE]+$$' $(@D)/$*/spec/read/$(READ_RC_CORNER)/post.log > $@.part
+	@grep -q '^access_ns = ' $@.part && grep -q '^split_mv = ' $@.part \
+	  || { echo "read-rc: no access_ns or split_mv in $(@D)/$*/spec/read/$(READ_RC_CORNER)/post.log"; rm -f $@.part; exit 1; }
+	@mv $@.part $@

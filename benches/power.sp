@@ -8,7 +8,9 @@ purl-pair average power, alternating reads and writes
 
 .control
 save i(vmacro)
-tran 0.1n 250n
+* hold the largest step to 0.1 ns, inside the 0.2 ns that the pattern's convergence run on the
+* whole extracted macro allows; ngspice takes 0.1 ns without the bound as well
+tran 0.1n 250n 0 0.1n
 
 * cycles 1 to 10, five writes and five reads
 meas tran supply_current avg i(vmacro) from=50n to=250n

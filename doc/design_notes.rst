@@ -134,7 +134,9 @@ Array contents by initial conditions
 Wire loads
 ----------
 
-The schematics carry estimated wire loads as plain capacitors in ``spice/wires.spice``, one subcircuit for each kind of line, so that a drawn block can drop its own. The kit has no wire capacitor, and its MIM capacitor is not a model of a wire.
+The first schematics carried estimated wire loads as plain capacitors, one subcircuit for each kind of line, so that a drawn block could drop its own. They were 2 to 3 times lighter than the drawn wiring (each wordline 12 fF against 27.5, SAE 23 against 63, PRE_N 21 against 54, and nothing on the latched inputs and WLEN, which carry 21 to 51 fF), and the ``power`` bench gave 176.5 uW with them against 311.2 uW on the whole extracted macro. They are gone. The ``pattern``, ``read``, ``power`` and ``macro`` benches and the model's control and transistor runs hold the whole extracted macro, and the model's column run the extracted bit tile. The block benches that hold only part of the macro (``write``, ``latch_timing``, ``periphery``) take each line's drawn wiring from the extracted macro, less the one slice that they hold, as a capacitor: ``make`` extracts the macro and the slice (``signoff extract``) and ``measure/drawn_loads.py`` writes the values, so they follow the layout. The kit has no wire capacitor, and its MIM capacitor is not a model of a wire.
+
+   With these loads the ``write`` bench gave 24.5% and 45.4% at fs_hot (30 samples, before the timing change below), against 22.4% and 44.6% with the estimates. The model's control run on the extracted macro at tt put the wordline 0.97 ns and SAE 2.02 ns after CLK, and the model came within 11.3% of the transistors' 2.654 ns access at tt (hand run).
 
 Crossings
 ---------
@@ -281,14 +283,182 @@ Input latch pull-ups twice as wide
 Metal2 channel clashes in the latch tiles
    The latch tiles join their gates through a metal1 channel with a track a net, the order written out in each script, and a check in the script stops the build when two metal2 lines of different nets come too close. It stopped on two RESET pads of the same net 0.085 um apart on one track (16 met2.2 errors in Magic, bridged now) and on a latch output beside the line of pre_n (the six timing outputs now leave past the end of the row). A via1 without its metal1 pad under a jogged gate contact gave 34 via.5a errors, and the tap implant 0.09 um outside the block moved in with the bottom rail.
 
+Macro bench
+   The ``macro`` bench of ``signoff/macro.toml`` runs 29 cycles at 50 MHz on the whole extracted macro, with the array set by initial conditions. In normal mode it writes and restores row 0's even word and row 15's odd word, reading rows 1 and 14 while their pairs differ. PAIR and LINK then rise in a cycle with EN low, and four dependable writes follow, each read back through row A. After PAIR and LINK fall, the bench reads each written pair's row B alone and reads the two pairs not yet reached. Every column receives a 0 and a 1 in each mode, each write flips every cell that it reaches, all 16 wordlines rise, and every read inverts every bit of Q. Q is judged 5 ns after each rising edge, at the access limit, and ``tests/test_macro_sequence.py`` checks this coverage. On the extracted macro at tt the bench found 0 errors in 18 reads, with Q at its rail 3.20 ns after the edge (515 CPU seconds, 2.31 GB). At ss_cold, outside its row, it also found 0 errors, with Q at its rail after 4.74 ns.
+
+Read with resistance extracted
+   ``make read-rc`` runs the ``read`` bench at ss_cold with the macro extracted with resistance and capacitance (``benches/purl_pair_rc.toml``) and with capacitance only. Most of the added access comes from the control path: SAE rises 0.45 ns later and WL0 0.29 ns later, while SAE to Q grows by about 0.1 ns. With resistance, each saved bitline node is the piece of the net that keeps its name, at one cell of the column rather than at the sense amplifier. The resistive run took 54 CPU minutes against 2 for capacitance only, so it stays outside CI.
+
+   .. list-table:: Read at ss_cold on the extracted macro, before the power changes
+      :header-rows: 1
+
+      * - Figure
+        - Capacitance only
+        - Resistance and capacitance
+        - Change
+      * - Read access (ns)
+        - 4.026
+        - 4.582
+        - +0.555
+      * - Split at SAE (mV)
+        - 1334.5
+        - 1316.0
+        - -18.5
+
+Power of the drawn macro
+------------------------
+
+The ``energy`` bench (``make energy``, outside CI) runs the ``power`` bench's cycles on the whole extracted macro with the transistors of each block behind a 1 ohm sense resistor of their own, so that the supply current splits by block, and keeps every node. ``measure/energy.py`` tells a transistor's block by the flattened schematic path in the name of its drain or source net (the precharge devices apart from the columns), and sums for each extracted net its capacitance, a coupling capacitor counted on both of its nets, times the supply times the sum of its rises over the ten cycles. The wiring figures are therefore the charge of the drawn wiring alone, without the devices' own gate and junction capacitance, and they count a coupling capacitor twice where both of its nets rise. Pins driven from the bench's supply are left out. The precharge overlap is the precharge devices' energy while a wordline is above a tenth of the supply and PRE_N is below three quarters of it.
+
+.. list-table:: Power by block at tt on the whole extracted macro (``energy`` bench, hand runs)
+   :header-rows: 1
+
+   * - Block
+     - Before any change (uW)
+     - After the changes below (uW)
+     - Budget (uW)
+   * - Timing (delay chain, WLEN, SAE, PRE_N, WEN and SEL drivers)
+     - 105.4
+     - 96.6
+     - 25
+   * - Precharge (recharge of the bitlines)
+     - 87.9
+     - 87.4
+     - 62 with the columns
+   * - Columns (cells and mux legs)
+     - 1.9
+     - 1.6
+     -
+   * - Input latches
+     - 38.3
+     - 35.5
+     - 18
+   * - Output latches
+     - 38.2
+     - 32.2
+     - 18
+   * - Row periphery (predecoder, wordline and CTRL drivers)
+     - 25.3
+     - 25.4
+     - 20
+   * - Sense amplifiers and write drivers
+     - 13.1
+     - 13.0
+     - 25
+   * - Total
+     - 310.2
+     - 292.0
+     - 168
+
+.. list-table:: Charge of the drawn wiring by net group at tt, the same runs
+   :header-rows: 1
+
+   * - Net group
+     - Before (uW)
+     - After (uW)
+   * - Bitlines
+     - 34.5
+     - 34.4
+   * - Timing block inside
+     - 32.7
+     - 28.3
+   * - Latched inputs
+     - 19.6
+     - 20.6
+   * - Data lines and sense nodes
+     - 16.8
+     - 16.6
+   * - Input latches inside
+     - 15.2
+     - 11.9
+   * - PRE_N
+     - 9.5
+     - 9.5
+   * - Output latches inside
+     - 9.4
+     - 9.3
+   * - SEL and SEL_N
+     - 7.0
+     - 7.0
+   * - WLEN
+     - 6.3
+     - 6.4
+   * - Row periphery inside
+     - 5.7
+     - 5.7
+   * - Wordlines
+     - 5.7
+     - 5.6
+   * - SAE
+     - 5.5
+     - 5.6
+   * - Q outputs
+     - not counted
+     - 4.8
+   * - WEN
+     - 2.8
+     - 2.7
+   * - Sense amplifiers and write drivers inside
+     - 2.2
+     - 2.2
+   * - Cell nodes
+     - 0.9
+     - 0.9
+   * - CTRL lines
+     - 0.1
+     - 0.1
+   * - Other
+     - 2.9
+     - 3.0
+   * - Total
+     - 176.9
+     - 174.6
+
+The first run read the Q outputs inside the macro's instance, where the saved voltages are those of the bench's nets, so it left them out. The bench now follows each port to the net outside the instance.
+
+No precharge current flowed against a raised wordline at tt (0 uW), because the read wordline falls 0.24 ns before SAE and precharge returns only at the falling clock edge. The wiring inside the timing block and on its outputs (PRE_N, SEL, SEL_N, WLEN, SAE, WEN) accounts for 64 of its 105 uW. The timing channel of the control tile runs 33 nets on metal1 tracks 0.4 um apart, and each stage reaches its track on metal2 across the tracks below it, so every internal node carries 6 to 17 fF where the schematic gave it 2 to 3 fF, and PRE_N and SEL couple by 15.5 fF along their parallel tracks. Doubling that channel's track pitch was tried on the tile alone and made the timing nets heavier in all (272 to 303 fF), because the stages' metal2 runs to their tracks grew longer, so the pitch was kept.
+
+The same wiring slows the replica chain against the wordline path. In the model's control run on the extracted macro at tt the wordline rises 0.97 ns after CLK and SAE 2.02 ns after it, where the schematic gave 0.35 ns from wordline to SAE, and the read wordline falls 0.24 ns before SAE. The read wordline then stays up about 0.8 ns, and every bitline of the selected row, the selected and the half-selected column alike, falls by 1.5 V or more in each read (``energy`` run at tt: the selected odd column's bitline to 0.30 V, the even column's to 0.0 V). The precharge then draws about the same 1.8 pJ after a read as after a write.
+
+At ss_cold (1.62 V) the same bench gave 246.6 uW before any change, again with no precharge current against a raised wordline.
+
+Each change below was run on the whole extracted macro and is kept only where every row still held. The ``power`` bench gives 291.5 uW at tt with all of them (hand run), against the specification's 200 uW and the aim of 180 uW, so the ``power`` row stands in the pending list with that figure.
+
+Timing channel pitch
+   The timing channel's tracks were spread from 0.4 to 0.8 um on the control tile alone. The timing nets' extracted wiring rose from 272 to 303 fF in all, because each stage's metal2 run to its track grew longer, and the tile grew from 34.45 to 46.85 um. The pitch was kept.
+
+Write and sense delays running in every access
+   The write stop chain (WR1, WRITE_STOP and three long-channel inverters) and the sense delay (SENSE_D, SENSE_LATE) followed SENSE in every access, so the chain of the other mode switched too, with slow edges in long-channel stages. WR1 is now a NAND of SENSE, WE and CLK, and SENSE_D a NAND of SENSE, WE_N and CLK, so each switches only in its own mode. CLK is in both because SENSE stays high for the replica's reset time after the clock fall while the mode latch already passes the next mode; gated by the mode alone, each chain still fired once at every change of mode. SENSE_D's long nfet went from 1.2 to 1.0 um to keep SAE at the wordline fall with the two devices added in series. The ``power`` bench on the whole extracted macro at tt gives 291.9 uW against 300.3 uW with the previous timing block (same tree otherwise, hand runs). With the timing block on its own supply in a copy of the ``power`` bench (schematic), the block draws 38.2 uW against 41.0 uW. The ``control`` bench gives exactly one WLEN, SAE and wordline pulse per access at the five locked corners and fs_hot, with the wordline falling between 0.049 ns before and 0.011 ns after SAE, write pulses 9 to 12% longer than before (1.20 ns at tt, 0.84 ns at ff_cold), and the same WEN hold and WLB lag. The ``write`` bench gives 22.9% and 42.3% at fs_hot and 21.7% and 40.2% at fs_cold (mean plus three sigma of 30 samples). On the whole extracted macro the ``read`` bench gives 4.304 ns and 1321 mV at ss_cold, 4.217 ns and 1043.5 mV at ss_hot and 3.575 ns and 910.1 mV at fs_hot (hand runs).
+
+Minimum delay stages slowed by the drawn timing row
+   A timing block with minimum long-channel stages in place of the MOS-capacitor replica and the write chain held every timing at six corners with the drawn output loads, and drew about 9 uW less. On the whole extracted macro, the read at ss_cold then gave a 2 ns wordline and 5.02 ns of access, because the tracks of the timing row load its internal nets with 10 to 16 fF each (REP 15.7, GO 13.9, WRITE_STOP 13.8, WLEN_N 11.8, KILL_N 10.1 fF), several times a minimum stage's own load. Sized for that wiring, the same block raised no read wordline in the ``control`` bench, which simulates the schematic without internal wiring. The design was not kept. A deeper cut needs the row's internal wire loads in the block benches, or a row whose internal tracks are short.
+
+Output latch current while the pair flips
+   In the ``energy`` bench on the drawn macro, extracted whole, at tt the eight output latches drew 38.2 uW, about 1.5 pJ in each read against 0.26 pJ at the fall of SAE. A bench of the extracted output latch tile, with SAE, SO and SO_N replayed from that run and the bench's Q load, split one latch's supply by device: in each read the SAE_N inverter took 33.5 fJ, the heads of the set and reset gates 34 fJ, the two keeper pfets 66 fJ and the output driver 46 fJ. The keeper pfets charge about 30 fJ of QB and QI, and the rest flowed while the 1 um set or reset nfet pulled against the 0.84 um keeper pfet that still held its node high. Each keeper pfet now stands in series with a pfet that SET (for QB) or RESET (for QI) turns off, so the pull-down flips the pair alone and is 0.64 um wide. In the tile bench the keeper pfets then took 32 fJ a read, and the ``energy`` bench gave 33.4 uW for the output latches.
+
+Access time of the first smaller output latch
+   The first resize (SAE_N pull-down 0.42 um, set and reset gates 0.84 um, output pull-down 0.65 um) brought the output latches to 31.1 uW. The tile bench at ss_cold then put Q 1.22 ns after SAE against 0.96 ns, and the ``read`` bench on the extracted macro at ss_cold gave 5.22 ns of access against the 5 ns limit. The slow edge is the fall of Q, after QB rises through the two series pfets. The SAE_N pull-down is back at 0.64 um, the full width of its strip, and the set and reset gates and the output pull-down are 1.0 um. This gives up 2.3 uW of the saving, and SAE to Q grows by 0.08 ns at ss_cold.
+
+Input latch clock wiring
+   At every fall of the clock the 17 local CLKN nets charge, 387 fJ a cycle, which is 19 uW of the input latches' 38.3 uW in the ``energy`` bench at tt. Each CLKN had 3.5 to 3.8 fF of drawn wiring: three metal2 lines and a track between a D and an X track. The nfet stack of each latch now runs in the opposite order to its pfet stack, so CLKN and CLK each drive one gate shared by both strips, and row A's CLKN track lies at the edge of the channel. CLKN wiring fell to 2.6 to 2.9 fF and the CLK pin's to 77 fF from 90 fF. Each D pin gained 1.6 fF, and each latched output 0.2 to 0.9 fF, because the keeper's Q gate has its own contact. The input latches then drew 35.6 uW (extracted macro, ``energy`` bench at tt). The clock and D pin drivers of the bench draw about 1.4 uW less than before, so none of the saving was moved onto the pins.
+
+Row B track order
+   Moving row B's Q track next to its D track, to put both CLKN tracks at the edges of the channel, brought the Q landing of each upper latch within 0.5 um of its D feed, and the layout script stopped on eight metal2 conflicts. Row B keeps its track order, with CLKN between its D and X tracks.
+
+Coupling of the latched enable to the clock
+   In the ``energy`` bench en_latched rises by 5.8 V over ten cycles in which it never toggles, from its coupling to CLK beside it in the timing channel. Moving that track away from CLK is left for a later change of the timing channel.
+
+What is left
+   The two largest items are the timing row's own wiring, which slows the replica chain so that the read wordline stays up about 0.8 ns at tt and every bitline of the selected row swings by 1.5 V or more, and the precharge that recharges them (87 uW). A compact timing row whose stages meet on short metal1, with the read wordline falling about 0.35 ns after it rises as on the schematic, would cut both. The input latches still stand in the control block, so the latched inputs still cross the macro in the routing channel (20.6 uW), and the column control lines still leave the array down its right edge beside each other. These layout steps are not done.
+
 Real-number model
 -----------------
 
 ``model/purl_pair_model.sv`` is the macro as an architect budgets it. A read raises its wordline ``WORDLINE_NS`` after the clock edge. The bitline split then grows as the cell current over the bitline capacitance and stops at the supply. At ``SENSE_ENABLE_NS`` the latch resolves if the split exceeds the offset, and Q follows after ``OUTPUT_RISE_NS`` or ``OUTPUT_FALL_NS`` plus ``REGENERATION_NS`` times ln(VDD / split). A dependable read uses the linked pair's current and the control path's dependable timing. The model marks both cells of a pair column unknown when LINK is high over unequal rows, or when a write raises both wordlines over unequal rows in the half-selected column, and it loses the whole array when an input moves inside the latch window.
 
-The ``model`` bench takes every parameter at the corner from three block runs (``benches/model/``). The control run holds the input latches, timing block, predecoder and drivers, with the leaf cells they drive as loads and the drawn slice's wiring of each line read from its extracted netlist. The column run is one bit of the word, the extracted slice beside an odd column, with its wordline and sense enable moved until they follow each other as in the control run. The cell run gives the current of one cell into a bitline held at the supply, and with the first slope of the split it gives the bitline capacitance. The cell current of the model is the mean over the window from wordline to sense enable, because the access device leaves saturation as the bitline falls. The bench also runs the ``offset`` deck at ten fixed seeds with the kit's mismatch models and senses at the larger magnitude of mean plus or minus three sigma, and it runs the ``latch_timing`` deck for the input latches' setup and hold, so the offset and the latch window are the corner's too. At tt the offset is 24.4 mV and the window 0.192 ns of setup and -0.047 ns of hold; across the five locked corners the offset runs from 22.9 to 24.4 mV. Ten samples give the sigma to about a quarter, and the seeds are the bench's own, apart from signoff's 30 samples of the ``sa_offset`` row. These runs add 2.1 to 3.2 CPU minutes a corner.
+The ``model`` bench takes every parameter at the corner from three block runs (``benches/model/``). The control run is the whole extracted macro, with every cell at 1 by initial conditions, through a normal read, a cycle that raises PAIR and LINK and a dependable read. The column run is one bit of the word, the extracted bit tile with its output latch, with the other seven bits' drawn wiring on each line (the extracted macro's less the tile's own) and their gates as capacitors, and its wordline and sense enable moved until they follow each other as in the control run. The cell run gives the current of one cell into a bitline held at the supply, and with the first slope of the split it gives the bitline capacitance. The cell current of the model is the mean over the window from wordline to sense enable, because the access device leaves saturation as the bitline falls. The bench also runs the ``offset`` deck at ten fixed seeds with the kit's mismatch models and senses at the larger magnitude of mean plus or minus three sigma, and it runs the ``latch_timing`` deck for the input latches' setup and hold, so the offset and the latch window are the corner's too. At tt the offset is 24.4 mV and the window 0.192 ns of setup and -0.047 ns of hold; across the five locked corners the offset runs from 22.9 to 24.4 mV. Ten samples give the sigma to about a quarter, and the seeds are the bench's own, apart from signoff's 30 samples of the ``sa_offset`` row. These runs add 2.1 to 3.2 CPU minutes a corner.
 
-   Some values are still constants, each named in ``benches/model.py`` with its reason: the loads of the other seven bits that the column run adds to its own bit (``OTHER_WORDLINE_FF``, ``OTHER_SAE_FF`` and ``OTHER_PRE_N_FF``, estimated from the leaves and the drawn slice's wiring), the 0.2 ns window on which the bit is timed when the control path senses earlier than that, the ten seeds, and the 20 ns cycle. The model does not compare a write's time with the write pulse, so it cannot show a write failure; the ``write`` bench covers writes.
+   Some values are still constants, each named in ``benches/model.py`` with its reason: the gate loads of the other seven bits that the column run adds to their drawn wiring (``OTHER_WORDLINE_GATES_FF``, ``OTHER_SAE_GATES_FF`` and ``OTHER_PRE_N_GATES_FF``, estimated from the leaves), the 0.2 ns window on which the bit is timed when the control path senses earlier than that, the ten seeds, and the 20 ns cycle. The model does not compare a write's time with the write pulse, so it cannot show a write failure; the ``write`` bench covers writes.
 
 Offset samples all alike
    The first offset samples gave -9.5703 mV at seeds 1 and 2. ``set rndseed`` changes nothing here, because the header's ``.option seed=1`` sets the draw, and a later ``.option seed`` is ignored, since ngspice keeps the first one it reads. The seed option now goes ahead of the header. The offset deck's own ``.param vdd=1.8`` would also have overridden the corner's supply, since ngspice keeps the last ``.param`` of a name, so the bench drops that line and the header sets the supply. The same seed gives the same ten samples in separate runs.

@@ -4,10 +4,13 @@ import dataclasses
 import os
 import sys
 
-from . import sequence, waveform
+from . import quiet_cells, sequence, waveform
 
 RAISED_SHARE = 0.5
 FULL_SHARE = 0.95
+
+# benches that save a storage node of every cell
+QUIET_BENCHES = ("pattern", "workload")
 
 
 @dataclasses.dataclass
@@ -16,21 +19,22 @@ class Errors:
     wordline: int = 0
     ctrl: int = 0
     reads: int = 0
+    cells: int = 0
 
     @property
     def total(self):
-        return self.data + self.wordline + self.ctrl
+        return self.data + self.wordline + self.ctrl + self.cells
 
 
-def data_errors(table, cycles, vdd):
-    """Bits of every read whose latched output is wrong or not at a rail at the sample time."""
+def data_errors(table, cycles, vdd, delay_ns=sequence.SAMPLE_DELAY_NS):
+    """Bits of every read whose latched output is wrong or not at a rail delay_ns after its edge."""
     errors = reads = 0
     for index, cycle in enumerate(cycles):
         if not cycle.read:
             continue
         reads += 1
         for bit in range(sequence.BITS):
-            level = waveform.value_at(table, f"q{bit}", sequence.sample_ns(index) * 1e-9)
+            level = waveform.value_at(table, f"q{bit}", sequence.sample_ns(index, delay_ns) * 1e-9)
             wanted = (cycle.expected >> bit) & 1
             errors += not waveform.holds(level, wanted, vdd)
     return errors, reads
@@ -61,8 +65,8 @@ def ctrl_errors(table, cycles, vdd):
     return errors
 
 
-def check(table, cycles, vdd):
-    data, reads = data_errors(table, cycles, vdd)
+def check(table, cycles, vdd, delay_ns=sequence.SAMPLE_DELAY_NS):
+    data, reads = data_errors(table, cycles, vdd, delay_ns)
     return Errors(data, wordline_errors(table, cycles, vdd), ctrl_errors(table, cycles, vdd), reads)
 
 
@@ -73,16 +77,21 @@ def expected_cycles(bench="pattern"):
 
 def main(arguments=()):
     bench = arguments[0] if arguments else "pattern"
-    if len(arguments) > 1 or bench not in ("pattern", "macro"):
-        sys.exit("usage: python3 -m measure.pattern_check [pattern|macro]")
+    if len(arguments) > 1 or bench not in ("pattern", "macro", "workload"):
+        sys.exit("usage: python3 -m measure.pattern_check [pattern|macro|workload]")
     folder = os.environ.get("SIGNOFF_DIR", ".")
     path = os.path.join(folder, f"{bench}.txt")
     print(f"{bench}: checking {path}", file=sys.stderr)
-    errors = check(waveform.read_table(path), expected_cycles(bench), waveform.supply())
+    table, cycles, vdd = waveform.read_table(path), expected_cycles(bench), waveform.supply()
+    errors = check(table, cycles, vdd, sequence.sample_delay_ns(bench))
+    if bench in QUIET_BENCHES:
+        errors.cells = quiet_cells.changes(table, cycles, vdd)
     print(f"reads = {errors.reads}")
     print(f"data_errors = {errors.data}")
     print(f"wordline_errors = {errors.wordline}")
     print(f"ctrl_errors = {errors.ctrl}")
+    if bench in QUIET_BENCHES:
+        print(f"cell_errors = {errors.cells}")
     print(f"errors = {errors.total}")
 
 

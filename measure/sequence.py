@@ -203,34 +203,91 @@ def power_sequence():
     return predicted(cycles)
 
 
+# Every macro bench read returns the macro word or its inverse, opposite to the read before, so that
+# each read moves every bit of Q and the sample at the access limit times all eight outputs.
+MACRO_WORD = 0x5A
+
+# pairs written in dependable mode (even word, odd word, odd word, even word), and pairs only read
+MACRO_LINKED_PAIRS = (2, 5, 3, 4)
+MACRO_READ_PAIRS = (1, 6)
+
+
 def macro_contents():
-    """Rows A and B equal in every pair, so that the pairs can be linked without the copy."""
-    return contents(lambda address: 0x5A ^ (address >> 2) * 0x11 ^ (address & 1) * WORD_MASK)
+    """Rows A and B equal in every pair, so that the pairs can be linked without the copy.
+
+    Even words hold the macro word and odd words its inverse, except the words that the first two
+    dependable writes flip."""
+    inverted = {(MACRO_LINKED_PAIRS[0], 0), (MACRO_LINKED_PAIRS[1], 1)}
+
+    def word(address):
+        pair, _, column = decode(address)
+        return MACRO_WORD ^ WORD_MASK * (column ^ ((pair, column) in inverted))
+    return contents(word)
 
 
 def macro_sequence():
-    """Writes and reads in normal mode, a link raised with EN low, writes and reads in dependable mode."""
+    """Both data into every column in each mode, rows 0, 1, 14 and 15, and row B read alone after dependable writes.
+
+    Each write flips every cell that it reaches, and every wordline rises at least once."""
+    word, inverse = MACRO_WORD, MACRO_WORD ^ WORD_MASK
+    last = PAIRS - 1
+
+    def at(pair, row_in_pair, column):
+        return pair << 2 | row_in_pair << 1 | column
+
     cycles = [Cycle(enable=False)]
 
-    # normal mode, keeping each written pair's rows equal
-    cycles += [Cycle(True, True, 9, 0xC3), Cycle(True, False, 9), Cycle(True, False, 14),
-               Cycle(True, True, 11, 0xC3), Cycle(True, False, 11)]
+    # flip row 0's even word and back, reading row 1 while the pair differs
+    cycles += [Cycle(True, True, at(0, 0, 0), inverse), Cycle(True, False, at(0, 1, 0)),
+               Cycle(True, False, at(0, 0, 0)), Cycle(True, True, at(0, 0, 0), word),
+               Cycle(True, False, at(0, 0, 0))]
 
-    # raise PAIR and LINK in a cycle with EN low
-    cycles.append(Cycle(False, pair=True, link=True))
+    # flip row 15's odd word and back, reading row 14 while the pair differs
+    cycles += [Cycle(True, True, at(last, 1, 1), word), Cycle(True, False, at(last, 0, 1)),
+               Cycle(True, False, at(last, 1, 1)), Cycle(True, True, at(last, 1, 1), inverse),
+               Cycle(True, False, at(last, 1, 1))]
 
-    # dependable mode
+    # raise PAIR and LINK in a cycle with EN low, every pair's rows equal again
     linked = {"pair": True, "link": True}
-    cycles += [Cycle(True, True, 20, 0x96, **linked), Cycle(True, False, 20, **linked),
-               Cycle(True, False, 9, **linked), Cycle(True, False, 28, **linked),
-               Cycle(True, True, 29, 0x0F, **linked), Cycle(True, False, 29, **linked)]
+    cycles.append(Cycle(False, **linked))
+
+    # dependable writes, each read back through row A; two of them with A1 high, which the mode ignores
+    first_even, first_odd, second_odd, second_even = MACRO_LINKED_PAIRS
+    cycles += [Cycle(True, True, at(first_even, 0, 0), word, **linked),
+               Cycle(True, False, at(first_even, 0, 0), **linked),
+               Cycle(True, True, at(first_odd, 1, 1), inverse, **linked),
+               Cycle(True, False, at(first_odd, 0, 1), **linked),
+               Cycle(True, True, at(second_odd, 0, 1), word, **linked),
+               Cycle(True, False, at(second_odd, 1, 1), **linked),
+               Cycle(True, True, at(second_even, 0, 0), inverse, **linked),
+               Cycle(True, False, at(second_even, 0, 0), **linked)]
+
+    # lower PAIR and LINK in a cycle with EN low, then read each dependable write's row B alone
+    cycles.append(Cycle(False))
+    cycles += [Cycle(True, False, at(first_even, 1, 0)), Cycle(True, False, at(first_odd, 1, 1)),
+               Cycle(True, False, at(second_odd, 1, 1)), Cycle(True, False, at(second_even, 1, 0))]
+
+    # raise the wordlines of the pairs not yet reached
+    for pair in MACRO_READ_PAIRS:
+        cycles += [Cycle(True, False, at(pair, 0, 0)), Cycle(True, False, at(pair, 1, 1))]
     return predicted(cycles, macro_contents())
 
 
-SEQUENCES = {"pattern": pattern, "read": read_sequence, "power": power_sequence, "macro": macro_sequence}
+def workload_requests():
+    """The random workload's requests, kept in a module of their own."""
+    from . import workload
+    return workload.requests()
+
+
+def workload_sequence():
+    return schedule(workload_requests())
+
+
+SEQUENCES = {"pattern": pattern, "read": read_sequence, "power": power_sequence, "macro": macro_sequence,
+             "workload": workload_sequence}
 
 # benches whose pins the sequencer drives from the controller's requests
-REQUESTS = {"pattern": pattern_requests}
+REQUESTS = {"pattern": pattern_requests, "workload": workload_requests}
 
 # benches that set the array by initial conditions rather than by writes
 CONTENTS = {"read": read_contents, "macro": macro_contents}
@@ -240,5 +297,13 @@ def edge_ns(index):
     return FIRST_EDGE_NS + index * PERIOD_NS
 
 
-def sample_ns(index):
-    return edge_ns(index) + SAMPLE_DELAY_NS
+# the macro bench samples Q at the access limit, the others late in the cycle
+SAMPLE_DELAYS_NS = {"macro": 5.0}
+
+
+def sample_delay_ns(bench):
+    return SAMPLE_DELAYS_NS.get(bench, SAMPLE_DELAY_NS)
+
+
+def sample_ns(index, delay_ns=SAMPLE_DELAY_NS):
+    return edge_ns(index) + delay_ns

@@ -199,8 +199,10 @@ def test_memory_refuses_unwritten_read():
 
 
 def test_main_reads_the_run_folder(tmp_path, monkeypatch, capsys):
+    from test_quiet_cells import cell_levels
     cycles = sequence.pattern()
-    table = ideal(cycles)
+    table = {name: values[::5] for name, values in ideal(cycles).items()}
+    table |= cell_levels(table["time"], cycles)
     names = ["time", *[name for name in table if name != "time"]]
     header = " ".join(name if name == "time" else f"v({name})" for name in names)
     numpy.savetxt(tmp_path / "pattern.txt", numpy.column_stack([table[name] for name in names]), header=header, comments="")
@@ -239,16 +241,6 @@ def write_table(path, table):
     numpy.savetxt(path, numpy.column_stack([table[name] for name in names]), header=header, comments="")
 
 
-def test_macro_sequence_reads_both_modes():
-    print("checking the macro bench's sequence")
-    cycles = sequence.macro_sequence()
-    reads = [cycle for cycle in cycles if cycle.read]
-    assert [cycle.expected for cycle in reads] == [0xC3, 0x69, 0xC3, 0x96, 0xC3, 0x2D, 0x0F]
-    assert sum(cycle.pair for cycle in reads) == 4
-    link = next(cycle for cycle in cycles if cycle.link)
-    assert not link.enable
-
-
 def test_macro_contents_hold_equal_rows():
     cells = sequence.macro_contents()
     for pair in range(sequence.PAIRS):
@@ -266,9 +258,9 @@ def test_main_checks_the_macro_bench(tmp_path, monkeypatch, capsys):
     pattern_check.main(["macro"])
     assert "errors = 0" in capsys.readouterr().out.split("\n")
 
-    # a dependable read that returns row B's old word on one bit
+    # the last read with one bit wrong at the macro bench's own sample time
     index = max(i for i, cycle in enumerate(cycles) if cycle.read)
-    when = numpy.abs(table["time"] - sequence.sample_ns(index) * 1e-9) < 2e-9
+    when = numpy.abs(table["time"] - sequence.sample_ns(index, sequence.sample_delay_ns("macro")) * 1e-9) < 1e-9
     table["q0"][when] = VDD - table["q0"][when]
     write_table(tmp_path / "macro.txt", table)
     pattern_check.main(["macro"])

@@ -1,0 +1,103 @@
+purl-pair random workload through the sequencer
+
+* clock, and the sequencer driving the macro from the controller's requests
+.include build/benches/workload_stim.spice
+
+* The pattern's d_cosim fixture, with the workload's own request player compiled in.
+aprobe [clk_pin q7 q6 q5 q4 q3 q2 q1 q0]
++ [clk_logic q7_logic q6_logic q5_logic q4_logic q3_logic q2_logic q1_logic q0_logic] pin_probe
+.model pin_probe adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+acontroller [clk_logic q7_logic q6_logic q5_logic q4_logic q3_logic q2_logic q1_logic q0_logic]
++ [en_logic we_logic a4_logic a3_logic a2_logic a1_logic a0_logic
++ d7_logic d6_logic d5_logic d4_logic d3_logic d2_logic d1_logic d0_logic pair_logic link_logic] controller
+.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/benches/workload_controller.vvp"] delay=1.85n
+adrive [en_logic we_logic a4_logic a3_logic a2_logic a1_logic a0_logic
++ d7_logic d6_logic d5_logic d4_logic d3_logic d2_logic d1_logic d0_logic pair_logic link_logic]
++ [en_source we_source a4_source a3_source a2_source a1_source a0_source
++ d7_source d6_source d5_source d4_source d3_source d2_source d1_source d0_source pair_source link_source] pin_source
+.model pin_source dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.1n t_fall=0.1n
+.include benches/macro_fixture.spice
+
+.control
+* keep only the outputs, wordlines and CTRL lines that the checker reads
+save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
+save v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15)
+save v(xdut.ctrl0) v(xdut.ctrl1) v(xdut.ctrl2) v(xdut.ctrl3) v(xdut.ctrl4) v(xdut.ctrl5) v(xdut.ctrl6) v(xdut.ctrl7)
+* and one storage node a cell, for the quiet-cell check
+save v(xdut.xbit0_xeven_xcolumn_xpair0_qa) v(xdut.xbit0_xodd_xpair0_qa) v(xdut.xbit1_xeven_xcolumn_xpair0_qa) v(xdut.xbit1_xodd_xpair0_qa) v(xdut.xbit2_xeven_xcolumn_xpair0_qa) v(xdut.xbit2_xodd_xpair0_qa) v(xdut.xbit3_xeven_xcolumn_xpair0_qa) v(xdut.xbit3_xodd_xpair0_qa)
++ v(xdut.xbit4_xeven_xcolumn_xpair0_qa) v(xdut.xbit4_xodd_xpair0_qa) v(xdut.xbit5_xeven_xcolumn_xpair0_qa) v(xdut.xbit5_xodd_xpair0_qa) v(xdut.xbit6_xeven_xcolumn_xpair0_qa) v(xdut.xbit6_xodd_xpair0_qa) v(xdut.xbit7_xeven_xcolumn_xpair0_qa) v(xdut.xbit7_xodd_xpair0_qa)
++ v(xdut.xbit0_xeven_xcolumn_xpair0_qbb) v(xdut.xbit0_xodd_xpair0_qbb) v(xdut.xbit1_xeven_xcolumn_xpair0_qbb) v(xdut.xbit1_xodd_xpair0_qbb) v(xdut.xbit2_xeven_xcolumn_xpair0_qbb) v(xdut.xbit2_xodd_xpair0_qbb) v(xdut.xbit3_xeven_xcolumn_xpair0_qbb) v(xdut.xbit3_xodd_xpair0_qbb)
++ v(xdut.xbit4_xeven_xcolumn_xpair0_qbb) v(xdut.xbit4_xodd_xpair0_qbb) v(xdut.xbit5_xeven_xcolumn_xpair0_qbb) v(xdut.xbit5_xodd_xpair0_qbb) v(xdut.xbit6_xeven_xcolumn_xpair0_qbb) v(xdut.xbit6_xodd_xpair0_qbb) v(xdut.xbit7_xeven_xcolumn_xpair0_qbb) v(xdut.xbit7_xodd_xpair0_qbb)
++ v(xdut.xbit0_xeven_xcolumn_xpair1_qa) v(xdut.xbit0_xodd_xpair1_qa) v(xdut.xbit1_xeven_xcolumn_xpair1_qa) v(xdut.xbit1_xodd_xpair1_qa) v(xdut.xbit2_xeven_xcolumn_xpair1_qa) v(xdut.xbit2_xodd_xpair1_qa) v(xdut.xbit3_xeven_xcolumn_xpair1_qa) v(xdut.xbit3_xodd_xpair1_qa)
++ v(xdut.xbit4_xeven_xcolumn_xpair1_qa) v(xdut.xbit4_xodd_xpair1_qa) v(xdut.xbit5_xeven_xcolumn_xpair1_qa) v(xdut.xbit5_xodd_xpair1_qa) v(xdut.xbit6_xeven_xcolumn_xpair1_qa) v(xdut.xbit6_xodd_xpair1_qa) v(xdut.xbit7_xeven_xcolumn_xpair1_qa) v(xdut.xbit7_xodd_xpair1_qa)
++ v(xdut.xbit0_xeven_xcolumn_xpair1_qbb) v(xdut.xbit0_xodd_xpair1_qbb) v(xdut.xbit1_xeven_xcolumn_xpair1_qbb) v(xdut.xbit1_xodd_xpair1_qbb) v(xdut.xbit2_xeven_xcolumn_xpair1_qbb) v(xdut.xbit2_xodd_xpair1_qbb) v(xdut.xbit3_xeven_xcolumn_xpair1_qbb) v(xdut.xbit3_xodd_xpair1_qbb)
++ v(xdut.xbit4_xeven_xcolumn_xpair1_qbb) v(xdut.xbit4_xodd_xpair1_qbb) v(xdut.xbit5_xeven_xcolumn_xpair1_qbb) v(xdut.xbit5_xodd_xpair1_qbb) v(xdut.xbit6_xeven_xcolumn_xpair1_qbb) v(xdut.xbit6_xodd_xpair1_qbb) v(xdut.xbit7_xeven_xcolumn_xpair1_qbb) v(xdut.xbit7_xodd_xpair1_qbb)
++ v(xdut.xbit0_xeven_xcolumn_xpair2_qa) v(xdut.xbit0_xodd_xpair2_qa) v(xdut.xbit1_xeven_xcolumn_xpair2_qa) v(xdut.xbit1_xodd_xpair2_qa) v(xdut.xbit2_xeven_xcolumn_xpair2_qa) v(xdut.xbit2_xodd_xpair2_qa) v(xdut.xbit3_xeven_xcolumn_xpair2_qa) v(xdut.xbit3_xodd_xpair2_qa)
++ v(xdut.xbit4_xeven_xcolumn_xpair2_qa) v(xdut.xbit4_xodd_xpair2_qa) v(xdut.xbit5_xeven_xcolumn_xpair2_qa) v(xdut.xbit5_xodd_xpair2_qa) v(xdut.xbit6_xeven_xcolumn_xpair2_qa) v(xdut.xbit6_xodd_xpair2_qa) v(xdut.xbit7_xeven_xcolumn_xpair2_qa) v(xdut.xbit7_xodd_xpair2_qa)
++ v(xdut.xbit0_xeven_xcolumn_xpair2_qbb) v(xdut.xbit0_xodd_xpair2_qbb) v(xdut.xbit1_xeven_xcolumn_xpair2_qbb) v(xdut.xbit1_xodd_xpair2_qbb) v(xdut.xbit2_xeven_xcolumn_xpair2_qbb) v(xdut.xbit2_xodd_xpair2_qbb) v(xdut.xbit3_xeven_xcolumn_xpair2_qbb) v(xdut.xbit3_xodd_xpair2_qbb)
++ v(xdut.xbit4_xeven_xcolumn_xpair2_qbb) v(xdut.xbit4_xodd_xpair2_qbb) v(xdut.xbit5_xeven_xcolumn_xpair2_qbb) v(xdut.xbit5_xodd_xpair2_qbb) v(xdut.xbit6_xeven_xcolumn_xpair2_qbb) v(xdut.xbit6_xodd_xpair2_qbb) v(xdut.xbit7_xeven_xcolumn_xpair2_qbb) v(xdut.xbit7_xodd_xpair2_qbb)
++ v(xdut.xbit0_xeven_xcolumn_xpair3_qa) v(xdut.xbit0_xodd_xpair3_qa) v(xdut.xbit1_xeven_xcolumn_xpair3_qa) v(xdut.xbit1_xodd_xpair3_qa) v(xdut.xbit2_xeven_xcolumn_xpair3_qa) v(xdut.xbit2_xodd_xpair3_qa) v(xdut.xbit3_xeven_xcolumn_xpair3_qa) v(xdut.xbit3_xodd_xpair3_qa)
++ v(xdut.xbit4_xeven_xcolumn_xpair3_qa) v(xdut.xbit4_xodd_xpair3_qa) v(xdut.xbit5_xeven_xcolumn_xpair3_qa) v(xdut.xbit5_xodd_xpair3_qa) v(xdut.xbit6_xeven_xcolumn_xpair3_qa) v(xdut.xbit6_xodd_xpair3_qa) v(xdut.xbit7_xeven_xcolumn_xpair3_qa) v(xdut.xbit7_xodd_xpair3_qa)
++ v(xdut.xbit0_xeven_xcolumn_xpair3_qbb) v(xdut.xbit0_xodd_xpair3_qbb) v(xdut.xbit1_xeven_xcolumn_xpair3_qbb) v(xdut.xbit1_xodd_xpair3_qbb) v(xdut.xbit2_xeven_xcolumn_xpair3_qbb) v(xdut.xbit2_xodd_xpair3_qbb) v(xdut.xbit3_xeven_xcolumn_xpair3_qbb) v(xdut.xbit3_xodd_xpair3_qbb)
++ v(xdut.xbit4_xeven_xcolumn_xpair3_qbb) v(xdut.xbit4_xodd_xpair3_qbb) v(xdut.xbit5_xeven_xcolumn_xpair3_qbb) v(xdut.xbit5_xodd_xpair3_qbb) v(xdut.xbit6_xeven_xcolumn_xpair3_qbb) v(xdut.xbit6_xodd_xpair3_qbb) v(xdut.xbit7_xeven_xcolumn_xpair3_qbb) v(xdut.xbit7_xodd_xpair3_qbb)
++ v(xdut.xbit0_xeven_xcolumn_xpair4_qa) v(xdut.xbit0_xodd_xpair4_qa) v(xdut.xbit1_xeven_xcolumn_xpair4_qa) v(xdut.xbit1_xodd_xpair4_qa) v(xdut.xbit2_xeven_xcolumn_xpair4_qa) v(xdut.xbit2_xodd_xpair4_qa) v(xdut.xbit3_xeven_xcolumn_xpair4_qa) v(xdut.xbit3_xodd_xpair4_qa)
++ v(xdut.xbit4_xeven_xcolumn_xpair4_qa) v(xdut.xbit4_xodd_xpair4_qa) v(xdut.xbit5_xeven_xcolumn_xpair4_qa) v(xdut.xbit5_xodd_xpair4_qa) v(xdut.xbit6_xeven_xcolumn_xpair4_qa) v(xdut.xbit6_xodd_xpair4_qa) v(xdut.xbit7_xeven_xcolumn_xpair4_qa) v(xdut.xbit7_xodd_xpair4_qa)
++ v(xdut.xbit0_xeven_xcolumn_xpair4_qbb) v(xdut.xbit0_xodd_xpair4_qbb) v(xdut.xbit1_xeven_xcolumn_xpair4_qbb) v(xdut.xbit1_xodd_xpair4_qbb) v(xdut.xbit2_xeven_xcolumn_xpair4_qbb) v(xdut.xbit2_xodd_xpair4_qbb) v(xdut.xbit3_xeven_xcolumn_xpair4_qbb) v(xdut.xbit3_xodd_xpair4_qbb)
++ v(xdut.xbit4_xeven_xcolumn_xpair4_qbb) v(xdut.xbit4_xodd_xpair4_qbb) v(xdut.xbit5_xeven_xcolumn_xpair4_qbb) v(xdut.xbit5_xodd_xpair4_qbb) v(xdut.xbit6_xeven_xcolumn_xpair4_qbb) v(xdut.xbit6_xodd_xpair4_qbb) v(xdut.xbit7_xeven_xcolumn_xpair4_qbb) v(xdut.xbit7_xodd_xpair4_qbb)
++ v(xdut.xbit0_xeven_xcolumn_xpair5_qa) v(xdut.xbit0_xodd_xpair5_qa) v(xdut.xbit1_xeven_xcolumn_xpair5_qa) v(xdut.xbit1_xodd_xpair5_qa) v(xdut.xbit2_xeven_xcolumn_xpair5_qa) v(xdut.xbit2_xodd_xpair5_qa) v(xdut.xbit3_xeven_xcolumn_xpair5_qa) v(xdut.xbit3_xodd_xpair5_qa)
++ v(xdut.xbit4_xeven_xcolumn_xpair5_qa) v(xdut.xbit4_xodd_xpair5_qa) v(xdut.xbit5_xeven_xcolumn_xpair5_qa) v(xdut.xbit5_xodd_xpair5_qa) v(xdut.xbit6_xeven_xcolumn_xpair5_qa) v(xdut.xbit6_xodd_xpair5_qa) v(xdut.xbit7_xeven_xcolumn_xpair5_qa) v(xdut.xbit7_xodd_xpair5_qa)
++ v(xdut.xbit0_xeven_xcolumn_xpair5_qbb) v(xdut.xbit0_xodd_xpair5_qbb) v(xdut.xbit1_xeven_xcolumn_xpair5_qbb) v(xdut.xbit1_xodd_xpair5_qbb) v(xdut.xbit2_xeven_xcolumn_xpair5_qbb) v(xdut.xbit2_xodd_xpair5_qbb) v(xdut.xbit3_xeven_xcolumn_xpair5_qbb) v(xdut.xbit3_xodd_xpair5_qbb)
++ v(xdut.xbit4_xeven_xcolumn_xpair5_qbb) v(xdut.xbit4_xodd_xpair5_qbb) v(xdut.xbit5_xeven_xcolumn_xpair5_qbb) v(xdut.xbit5_xodd_xpair5_qbb) v(xdut.xbit6_xeven_xcolumn_xpair5_qbb) v(xdut.xbit6_xodd_xpair5_qbb) v(xdut.xbit7_xeven_xcolumn_xpair5_qbb) v(xdut.xbit7_xodd_xpair5_qbb)
++ v(xdut.xbit0_xeven_xcolumn_xpair6_qa) v(xdut.xbit0_xodd_xpair6_qa) v(xdut.xbit1_xeven_xcolumn_xpair6_qa) v(xdut.xbit1_xodd_xpair6_qa) v(xdut.xbit2_xeven_xcolumn_xpair6_qa) v(xdut.xbit2_xodd_xpair6_qa) v(xdut.xbit3_xeven_xcolumn_xpair6_qa) v(xdut.xbit3_xodd_xpair6_qa)
++ v(xdut.xbit4_xeven_xcolumn_xpair6_qa) v(xdut.xbit4_xodd_xpair6_qa) v(xdut.xbit5_xeven_xcolumn_xpair6_qa) v(xdut.xbit5_xodd_xpair6_qa) v(xdut.xbit6_xeven_xcolumn_xpair6_qa) v(xdut.xbit6_xodd_xpair6_qa) v(xdut.xbit7_xeven_xcolumn_xpair6_qa) v(xdut.xbit7_xodd_xpair6_qa)
++ v(xdut.xbit0_xeven_xcolumn_xpair6_qbb) v(xdut.xbit0_xodd_xpair6_qbb) v(xdut.xbit1_xeven_xcolumn_xpair6_qbb) v(xdut.xbit1_xodd_xpair6_qbb) v(xdut.xbit2_xeven_xcolumn_xpair6_qbb) v(xdut.xbit2_xodd_xpair6_qbb) v(xdut.xbit3_xeven_xcolumn_xpair6_qbb) v(xdut.xbit3_xodd_xpair6_qbb)
++ v(xdut.xbit4_xeven_xcolumn_xpair6_qbb) v(xdut.xbit4_xodd_xpair6_qbb) v(xdut.xbit5_xeven_xcolumn_xpair6_qbb) v(xdut.xbit5_xodd_xpair6_qbb) v(xdut.xbit6_xeven_xcolumn_xpair6_qbb) v(xdut.xbit6_xodd_xpair6_qbb) v(xdut.xbit7_xeven_xcolumn_xpair6_qbb) v(xdut.xbit7_xodd_xpair6_qbb)
++ v(xdut.xbit0_xeven_xcolumn_xpair7_qa) v(xdut.xbit0_xodd_xpair7_qa) v(xdut.xbit1_xeven_xcolumn_xpair7_qa) v(xdut.xbit1_xodd_xpair7_qa) v(xdut.xbit2_xeven_xcolumn_xpair7_qa) v(xdut.xbit2_xodd_xpair7_qa) v(xdut.xbit3_xeven_xcolumn_xpair7_qa) v(xdut.xbit3_xodd_xpair7_qa)
++ v(xdut.xbit4_xeven_xcolumn_xpair7_qa) v(xdut.xbit4_xodd_xpair7_qa) v(xdut.xbit5_xeven_xcolumn_xpair7_qa) v(xdut.xbit5_xodd_xpair7_qa) v(xdut.xbit6_xeven_xcolumn_xpair7_qa) v(xdut.xbit6_xodd_xpair7_qa) v(xdut.xbit7_xeven_xcolumn_xpair7_qa) v(xdut.xbit7_xodd_xpair7_qa)
++ v(xdut.xbit0_xeven_xcolumn_xpair7_qbb) v(xdut.xbit0_xodd_xpair7_qbb) v(xdut.xbit1_xeven_xcolumn_xpair7_qbb) v(xdut.xbit1_xodd_xpair7_qbb) v(xdut.xbit2_xeven_xcolumn_xpair7_qbb) v(xdut.xbit2_xodd_xpair7_qbb) v(xdut.xbit3_xeven_xcolumn_xpair7_qbb) v(xdut.xbit3_xodd_xpair7_qbb)
++ v(xdut.xbit4_xeven_xcolumn_xpair7_qbb) v(xdut.xbit4_xodd_xpair7_qbb) v(xdut.xbit5_xeven_xcolumn_xpair7_qbb) v(xdut.xbit5_xodd_xpair7_qbb) v(xdut.xbit6_xeven_xcolumn_xpair7_qbb) v(xdut.xbit6_xodd_xpair7_qbb) v(xdut.xbit7_xeven_xcolumn_xpair7_qbb) v(xdut.xbit7_xodd_xpair7_qbb)
+* ngspice lowers trtol from 7 to 1 once a deck holds an XSPICE device, which cost half
+* again as many time points here, so restore the default that the other macro benches run with
+set xtrtol=7
+
+tran 0.2n $&stop_time 0 0.2n
+
+* write them on the simulator's own time points, which catch every short wordline pulse
+set wr_singlescale
+set wr_vecnames
+wrdata workload.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15) v(xdut.ctrl0) v(xdut.ctrl1) v(xdut.ctrl2) v(xdut.ctrl3) v(xdut.ctrl4) v(xdut.ctrl5) v(xdut.ctrl6) v(xdut.ctrl7)
++ v(xdut.xbit0_xeven_xcolumn_xpair0_qa) v(xdut.xbit0_xodd_xpair0_qa) v(xdut.xbit1_xeven_xcolumn_xpair0_qa) v(xdut.xbit1_xodd_xpair0_qa) v(xdut.xbit2_xeven_xcolumn_xpair0_qa) v(xdut.xbit2_xodd_xpair0_qa) v(xdut.xbit3_xeven_xcolumn_xpair0_qa) v(xdut.xbit3_xodd_xpair0_qa)
++ v(xdut.xbit4_xeven_xcolumn_xpair0_qa) v(xdut.xbit4_xodd_xpair0_qa) v(xdut.xbit5_xeven_xcolumn_xpair0_qa) v(xdut.xbit5_xodd_xpair0_qa) v(xdut.xbit6_xeven_xcolumn_xpair0_qa) v(xdut.xbit6_xodd_xpair0_qa) v(xdut.xbit7_xeven_xcolumn_xpair0_qa) v(xdut.xbit7_xodd_xpair0_qa)
++ v(xdut.xbit0_xeven_xcolumn_xpair0_qbb) v(xdut.xbit0_xodd_xpair0_qbb) v(xdut.xbit1_xeven_xcolumn_xpair0_qbb) v(xdut.xbit1_xodd_xpair0_qbb) v(xdut.xbit2_xeven_xcolumn_xpair0_qbb) v(xdut.xbit2_xodd_xpair0_qbb) v(xdut.xbit3_xeven_xcolumn_xpair0_qbb) v(xdut.xbit3_xodd_xpair0_qbb)
++ v(xdut.xbit4_xeven_xcolumn_xpair0_qbb) v(xdut.xbit4_xodd_xpair0_qbb) v(xdut.xbit5_xeven_xcolumn_xpair0_qbb) v(xdut.xbit5_xodd_xpair0_qbb) v(xdut.xbit6_xeven_xcolumn_xpair0_qbb) v(xdut.xbit6_xodd_xpair0_qbb) v(xdut.xbit7_xeven_xcolumn_xpair0_qbb) v(xdut.xbit7_xodd_xpair0_qbb)
++ v(xdut.xbit0_xeven_xcolumn_xpair1_qa) v(xdut.xbit0_xodd_xpair1_qa) v(xdut.xbit1_xeven_xcolumn_xpair1_qa) v(xdut.xbit1_xodd_xpair1_qa) v(xdut.xbit2_xeven_xcolumn_xpair1_qa) v(xdut.xbit2_xodd_xpair1_qa) v(xdut.xbit3_xeven_xcolumn_xpair1_qa) v(xdut.xbit3_xodd_xpair1_qa)
++ v(xdut.xbit4_xeven_xcolumn_xpair1_qa) v(xdut.xbit4_xodd_xpair1_qa) v(xdut.xbit5_xeven_xcolumn_xpair1_qa) v(xdut.xbit5_xodd_xpair1_qa) v(xdut.xbit6_xeven_xcolumn_xpair1_qa) v(xdut.xbit6_xodd_xpair1_qa) v(xdut.xbit7_xeven_xcolumn_xpair1_qa) v(xdut.xbit7_xodd_xpair1_qa)
++ v(xdut.xbit0_xeven_xcolumn_xpair1_qbb) v(xdut.xbit0_xodd_xpair1_qbb) v(xdut.xbit1_xeven_xcolumn_xpair1_qbb) v(xdut.xbit1_xodd_xpair1_qbb) v(xdut.xbit2_xeven_xcolumn_xpair1_qbb) v(xdut.xbit2_xodd_xpair1_qbb) v(xdut.xbit3_xeven_xcolumn_xpair1_qbb) v(xdut.xbit3_xodd_xpair1_qbb)
++ v(xdut.xbit4_xeven_xcolumn_xpair1_qbb) v(xdut.xbit4_xodd_xpair1_qbb) v(xdut.xbit5_xeven_xcolumn_xpair1_qbb) v(xdut.xbit5_xodd_xpair1_qbb) v(xdut.xbit6_xeven_xcolumn_xpair1_qbb) v(xdut.xbit6_xodd_xpair1_qbb) v(xdut.xbit7_xeven_xcolumn_xpair1_qbb) v(xdut.xbit7_xodd_xpair1_qbb)
++ v(xdut.xbit0_xeven_xcolumn_xpair2_qa) v(xdut.xbit0_xodd_xpair2_qa) v(xdut.xbit1_xeven_xcolumn_xpair2_qa) v(xdut.xbit1_xodd_xpair2_qa) v(xdut.xbit2_xeven_xcolumn_xpair2_qa) v(xdut.xbit2_xodd_xpair2_qa) v(xdut.xbit3_xeven_xcolumn_xpair2_qa) v(xdut.xbit3_xodd_xpair2_qa)
++ v(xdut.xbit4_xeven_xcolumn_xpair2_qa) v(xdut.xbit4_xodd_xpair2_qa) v(xdut.xbit5_xeven_xcolumn_xpair2_qa) v(xdut.xbit5_xodd_xpair2_qa) v(xdut.xbit6_xeven_xcolumn_xpair2_qa) v(xdut.xbit6_xodd_xpair2_qa) v(xdut.xbit7_xeven_xcolumn_xpair2_qa) v(xdut.xbit7_xodd_xpair2_qa)
++ v(xdut.xbit0_xeven_xcolumn_xpair2_qbb) v(xdut.xbit0_xodd_xpair2_qbb) v(xdut.xbit1_xeven_xcolumn_xpair2_qbb) v(xdut.xbit1_xodd_xpair2_qbb) v(xdut.xbit2_xeven_xcolumn_xpair2_qbb) v(xdut.xbit2_xodd_xpair2_qbb) v(xdut.xbit3_xeven_xcolumn_xpair2_qbb) v(xdut.xbit3_xodd_xpair2_qbb)
++ v(xdut.xbit4_xeven_xcolumn_xpair2_qbb) v(xdut.xbit4_xodd_xpair2_qbb) v(xdut.xbit5_xeven_xcolumn_xpair2_qbb) v(xdut.xbit5_xodd_xpair2_qbb) v(xdut.xbit6_xeven_xcolumn_xpair2_qbb) v(xdut.xbit6_xodd_xpair2_qbb) v(xdut.xbit7_xeven_xcolumn_xpair2_qbb) v(xdut.xbit7_xodd_xpair2_qbb)
++ v(xdut.xbit0_xeven_xcolumn_xpair3_qa) v(xdut.xbit0_xodd_xpair3_qa) v(xdut.xbit1_xeven_xcolumn_xpair3_qa) v(xdut.xbit1_xodd_xpair3_qa) v(xdut.xbit2_xeven_xcolumn_xpair3_qa) v(xdut.xbit2_xodd_xpair3_qa) v(xdut.xbit3_xeven_xcolumn_xpair3_qa) v(xdut.xbit3_xodd_xpair3_qa)
++ v(xdut.xbit4_xeven_xcolumn_xpair3_qa) v(xdut.xbit4_xodd_xpair3_qa) v(xdut.xbit5_xeven_xcolumn_xpair3_qa) v(xdut.xbit5_xodd_xpair3_qa) v(xdut.xbit6_xeven_xcolumn_xpair3_qa) v(xdut.xbit6_xodd_xpair3_qa) v(xdut.xbit7_xeven_xcolumn_xpair3_qa) v(xdut.xbit7_xodd_xpair3_qa)
++ v(xdut.xbit0_xeven_xcolumn_xpair3_qbb) v(xdut.xbit0_xodd_xpair3_qbb) v(xdut.xbit1_xeven_xcolumn_xpair3_qbb) v(xdut.xbit1_xodd_xpair3_qbb) v(xdut.xbit2_xeven_xcolumn_xpair3_qbb) v(xdut.xbit2_xodd_xpair3_qbb) v(xdut.xbit3_xeven_xcolumn_xpair3_qbb) v(xdut.xbit3_xodd_xpair3_qbb)
++ v(xdut.xbit4_xeven_xcolumn_xpair3_qbb) v(xdut.xbit4_xodd_xpair3_qbb) v(xdut.xbit5_xeven_xcolumn_xpair3_qbb) v(xdut.xbit5_xodd_xpair3_qbb) v(xdut.xbit6_xeven_xcolumn_xpair3_qbb) v(xdut.xbit6_xodd_xpair3_qbb) v(xdut.xbit7_xeven_xcolumn_xpair3_qbb) v(xdut.xbit7_xodd_xpair3_qbb)
++ v(xdut.xbit0_xeven_xcolumn_xpair4_qa) v(xdut.xbit0_xodd_xpair4_qa) v(xdut.xbit1_xeven_xcolumn_xpair4_qa) v(xdut.xbit1_xodd_xpair4_qa) v(xdut.xbit2_xeven_xcolumn_xpair4_qa) v(xdut.xbit2_xodd_xpair4_qa) v(xdut.xbit3_xeven_xcolumn_xpair4_qa) v(xdut.xbit3_xodd_xpair4_qa)
++ v(xdut.xbit4_xeven_xcolumn_xpair4_qa) v(xdut.xbit4_xodd_xpair4_qa) v(xdut.xbit5_xeven_xcolumn_xpair4_qa) v(xdut.xbit5_xodd_xpair4_qa) v(xdut.xbit6_xeven_xcolumn_xpair4_qa) v(xdut.xbit6_xodd_xpair4_qa) v(xdut.xbit7_xeven_xcolumn_xpair4_qa) v(xdut.xbit7_xodd_xpair4_qa)
++ v(xdut.xbit0_xeven_xcolumn_xpair4_qbb) v(xdut.xbit0_xodd_xpair4_qbb) v(xdut.xbit1_xeven_xcolumn_xpair4_qbb) v(xdut.xbit1_xodd_xpair4_qbb) v(xdut.xbit2_xeven_xcolumn_xpair4_qbb) v(xdut.xbit2_xodd_xpair4_qbb) v(xdut.xbit3_xeven_xcolumn_xpair4_qbb) v(xdut.xbit3_xodd_xpair4_qbb)
++ v(xdut.xbit4_xeven_xcolumn_xpair4_qbb) v(xdut.xbit4_xodd_xpair4_qbb) v(xdut.xbit5_xeven_xcolumn_xpair4_qbb) v(xdut.xbit5_xodd_xpair4_qbb) v(xdut.xbit6_xeven_xcolumn_xpair4_qbb) v(xdut.xbit6_xodd_xpair4_qbb) v(xdut.xbit7_xeven_xcolumn_xpair4_qbb) v(xdut.xbit7_xodd_xpair4_qbb)
++ v(xdut.xbit0_xeven_xcolumn_xpair5_qa) v(xdut.xbit0_xodd_xpair5_qa) v(xdut.xbit1_xeven_xcolumn_xpair5_qa) v(xdut.xbit1_xodd_xpair5_qa) v(xdut.xbit2_xeven_xcolumn_xpair5_qa) v(xdut.xbit2_xodd_xpair5_qa) v(xdut.xbit3_xeven_xcolumn_xpair5_qa) v(xdut.xbit3_xodd_xpair5_qa)
++ v(xdut.xbit4_xeven_xcolumn_xpair5_qa) v(xdut.xbit4_xodd_xpair5_qa) v(xdut.xbit5_xeven_xcolumn_xpair5_qa) v(xdut.xbit5_xodd_xpair5_qa) v(xdut.xbit6_xeven_xcolumn_xpair5_qa) v(xdut.xbit6_xodd_xpair5_qa) v(xdut.xbit7_xeven_xcolumn_xpair5_qa) v(xdut.xbit7_xodd_xpair5_qa)
++ v(xdut.xbit0_xeven_xcolumn_xpair5_qbb) v(xdut.xbit0_xodd_xpair5_qbb) v(xdut.xbit1_xeven_xcolumn_xpair5_qbb) v(xdut.xbit1_xodd_xpair5_qbb) v(xdut.xbit2_xeven_xcolumn_xpair5_qbb) v(xdut.xbit2_xodd_xpair5_qbb) v(xdut.xbit3_xeven_xcolumn_xpair5_qbb) v(xdut.xbit3_xodd_xpair5_qbb)
++ v(xdut.xbit4_xeven_xcolumn_xpair5_qbb) v(xdut.xbit4_xodd_xpair5_qbb) v(xdut.xbit5_xeven_xcolumn_xpair5_qbb) v(xdut.xbit5_xodd_xpair5_qbb) v(xdut.xbit6_xeven_xcolumn_xpair5_qbb) v(xdut.xbit6_xodd_xpair5_qbb) v(xdut.xbit7_xeven_xcolumn_xpair5_qbb) v(xdut.xbit7_xodd_xpair5_qbb)
++ v(xdut.xbit0_xeven_xcolumn_xpair6_qa) v(xdut.xbit0_xodd_xpair6_qa) v(xdut.xbit1_xeven_xcolumn_xpair6_qa) v(xdut.xbit1_xodd_xpair6_qa) v(xdut.xbit2_xeven_xcolumn_xpair6_qa) v(xdut.xbit2_xodd_xpair6_qa) v(xdut.xbit3_xeven_xcolumn_xpair6_qa) v(xdut.xbit3_xodd_xpair6_qa)
++ v(xdut.xbit4_xeven_xcolumn_xpair6_qa) v(xdut.xbit4_xodd_xpair6_qa) v(xdut.xbit5_xeven_xcolumn_xpair6_qa) v(xdut.xbit5_xodd_xpair6_qa) v(xdut.xbit6_xeven_xcolumn_xpair6_qa) v(xdut.xbit6_xodd_xpair6_qa) v(xdut.xbit7_xeven_xcolumn_xpair6_qa) v(xdut.xbit7_xodd_xpair6_qa)
++ v(xdut.xbit0_xeven_xcolumn_xpair6_qbb) v(xdut.xbit0_xodd_xpair6_qbb) v(xdut.xbit1_xeven_xcolumn_xpair6_qbb) v(xdut.xbit1_xodd_xpair6_qbb) v(xdut.xbit2_xeven_xcolumn_xpair6_qbb) v(xdut.xbit2_xodd_xpair6_qbb) v(xdut.xbit3_xeven_xcolumn_xpair6_qbb) v(xdut.xbit3_xodd_xpair6_qbb)
++ v(xdut.xbit4_xeven_xcolumn_xpair6_qbb) v(xdut.xbit4_xodd_xpair6_qbb) v(xdut.xbit5_xeven_xcolumn_xpair6_qbb) v(xdut.xbit5_xodd_xpair6_qbb) v(xdut.xbit6_xeven_xcolumn_xpair6_qbb) v(xdut.xbit6_xodd_xpair6_qbb) v(xdut.xbit7_xeven_xcolumn_xpair6_qbb) v(xdut.xbit7_xodd_xpair6_qbb)
++ v(xdut.xbit0_xeven_xcolumn_xpair7_qa) v(xdut.xbit0_xodd_xpair7_qa) v(xdut.xbit1_xeven_xcolumn_xpair7_qa) v(xdut.xbit1_xodd_xpair7_qa) v(xdut.xbit2_xeven_xcolumn_xpair7_qa) v(xdut.xbit2_xodd_xpair7_qa) v(xdut.xbit3_xeven_xcolumn_xpair7_qa) v(xdut.xbit3_xodd_xpair7_qa)
++ v(xdut.xbit4_xeven_xcolumn_xpair7_qa) v(xdut.xbit4_xodd_xpair7_qa) v(xdut.xbit5_xeven_xcolumn_xpair7_qa) v(xdut.xbit5_xodd_xpair7_qa) v(xdut.xbit6_xeven_xcolumn_xpair7_qa) v(xdut.xbit6_xodd_xpair7_qa) v(xdut.xbit7_xeven_xcolumn_xpair7_qa) v(xdut.xbit7_xodd_xpair7_qa)
++ v(xdut.xbit0_xeven_xcolumn_xpair7_qbb) v(xdut.xbit0_xodd_xpair7_qbb) v(xdut.xbit1_xeven_xcolumn_xpair7_qbb) v(xdut.xbit1_xodd_xpair7_qbb) v(xdut.xbit2_xeven_xcolumn_xpair7_qbb) v(xdut.xbit2_xodd_xpair7_qbb) v(xdut.xbit3_xeven_xcolumn_xpair7_qbb) v(xdut.xbit3_xodd_xpair7_qbb)
++ v(xdut.xbit4_xeven_xcolumn_xpair7_qbb) v(xdut.xbit4_xodd_xpair7_qbb) v(xdut.xbit5_xeven_xcolumn_xpair7_qbb) v(xdut.xbit5_xodd_xpair7_qbb) v(xdut.xbit6_xeven_xcolumn_xpair7_qbb) v(xdut.xbit6_xodd_xpair7_qbb) v(xdut.xbit7_xeven_xcolumn_xpair7_qbb) v(xdut.xbit7_xodd_xpair7_qbb)
+rusage all
+.endc
+.end
