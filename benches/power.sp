@@ -8,8 +8,9 @@ purl-pair average power, alternating reads and writes
 
 .control
 save i(vmacro)
-* hold the largest step to 0.1 ns, inside the 0.2 ns that the pattern's convergence run on the
-* whole extracted macro allows; ngspice takes 0.1 ns without the bound as well
+* Hold the largest step to 0.1 ns, as ngspice does without the bound. On the whole extracted
+* macro, 0.2 ns held function but moved wordline pulse widths by 6% at ss_cold against 0.1 ns,
+* and 0.1 ns has not been halved, so timing figures carry that doubt.
 tran 0.1n 250n 0 0.1n
 
 * cycles 1 to 10, five writes and five reads

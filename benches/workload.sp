@@ -60,6 +60,12 @@ save v(xdut.xbit0_xeven_xcolumn_xpair0_qa) v(xdut.xbit0_xodd_xpair0_qa) v(xdut.x
 * again as many time points here, so restore the default that the other macro benches run with
 set xtrtol=7
 
+* Hold the largest step to 0.2 ns, since with it free (up to 5 ns) quiet cells of the extracted
+* macro flipped within one long step. Against 0.1 ns on the whole extracted macro at tt and ss_cold
+* (trtol 7), 0.2 ns gave the same errors, every Q sample within 0.04 mV, the lowest raised wordline
+* within 0.4% and every written cell in the same state at every edge. Wordline pulse widths are not
+* resolved: 0.1 ns shortened read pulses by 16 ps at tt and 82 ps (6%) at ss_cold, so this bench
+* judges function and not timing.
 tran 0.2n $&stop_time 0 0.2n
 
 * write them on the simulator's own time points, which catch every short wordline pulse
