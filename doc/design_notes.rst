@@ -570,6 +570,15 @@ Mode request and ready
 
 Hand runs of ``signoff sim signoff/purl_pair.toml pattern`` with the extracted slice gave 0 errors in 80 reads at tt, ss_cold and ff_cold, with 12,160, 12,033 and 13,777 time points (80.5, 79.7 and 91.2 a cycle, against 87.1 for the PWL pattern at tt) and 19.7, 20.9 and 32.1 CPU minutes, with up to 14 ngspice runs sharing the 8 cores.
 
+Largest time step on the extracted macro
+   With the largest step free (up to 5 ns) and trtol 7, two quiet cells of the whole extracted macro changed state within one 0.48 ns step in a random workload kept outside the project. The ``pattern`` and ``workload`` benches now hold the step to 0.2 ns with trtol 7, and the ``read``, ``power`` and ``macro`` benches state the 0.1 ns that ngspice already took. Against 0.1 ns, on the whole extracted macro at tt and ss_cold, 0.2 ns gave the same errors (0), every Q sample within 0.04 mV, the lowest raised wordline within 0.4% (1.8012 against 1.8087 V at tt, 1.6246 against 1.6289 V at ss_cold), and every written cell in the same state at every clock edge (0 of 32,768 differ at each corner). Single wordline peaks differ by up to 4.5% because of trapezoidal ringing up to 60 mV above VDD after each edge. Wordline pulse widths are not resolved to 2%: 0.1 ns shortens read pulses by 16 ps (1.9%) at tt and by 82 ps (6.2%) at ss_cold, and write pulses by 27 and 91 ps. The pattern therefore judges function and not timing, and the timing benches at 0.1 ns carry that doubt. A 0.05 ns run at ss_cold, and a 0.2 ns run with trtol 1, were stopped unfinished to leave the machine to the CI run, so whether 0.1 ns resolves timing is not shown. With the step free, the read wordline came out 1.16 ns wide at tt against 0.86 ns at 0.2 ns. At 0.2 ns the pattern takes 23,359 points and 1,866 s at tt (free step: 15,248 and 1,347 s; 0.1 ns: 34,508 and 2,469 s), and 21,883 points and 1,789 s at ss_cold, 1.39 times the free step's CPU time.
+
+Quiet cells
+   The ``pattern`` and ``workload`` benches save one storage node of every cell. ``measure/quiet_cells.py`` takes from the sequence the bit that each cell must hold from one rising edge to the next. A cell may change only before its first write, in a cycle whose write addresses it, and around the rise of LINK where rows A and B of its pair differ. In every other cycle its node must stay on its own side of half supply at every simulator point. Each change is counted in ``cell_errors`` and in ``errors``, which the rows ``function_tt`` and ``bit_errors`` judge. Saving the 256 nodes leaves the time points and iterations unchanged (5,994 and 25,027 over 800 ns at tt, 379 s against 387 s) and grows the pattern's table to about 109 MB, which the check reads in about 4 s. A final read-back of the array would have added simulated cycles, so the nodes are saved instead. In the runs above, a cell held at 1 stayed above 1.77 V at tt and 1.60 V at ss_cold, and a cell held at 0 stayed below 0.25 and 0.19 V. The check has caught flips only in its tests, since no run on the extracted macro with the bounded step flipped a quiet cell.
+
+Random workload
+   ``make workload`` runs a fixed-seed workload (seed 20261224) through the sequencer on the whole extracted macro at tt and ss_cold with the quiet-cell check. It writes random words to every address, makes 48 random dependable accesses, exits, reads every word, walks ones and zeros, and enters dependable mode again to read the 16 pair words (163 requests, 235 cycles, 117 reads). With the 0.2 ns step it gave 0 errors at both corners (data, wordline, CTRL and cell), in 2,997 s at tt and 2,840 s at ss_cold. With the step free at tt it also gave 0 errors, with every written cell as at 0.2 ns, so this workload did not reproduce the flips of the earlier one. These runs, and the convergence runs above, were made on the design before the timing and latch changes under "Power of the drawn macro"; the sign-off run holds the pattern on the final one.
+
 Review runs
 -----------
 

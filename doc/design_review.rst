@@ -238,3 +238,38 @@ The plan for the steps beyond the specification was read against the built cell 
      - high
      - The macro bench runs at tt only, since the pattern runs the same macro at the five locked corners, and sets the array by initial conditions with PAIR and LINK raised in one cycle with EN low. The write deck holds one pair. CI is held to 220 CPU minutes, and each new bench is timed before it joins.
      - The README's CI record; the macro bench took 3.4 CPU minutes at tt on the extracted macro.
+
+Review of the drawn macro and of the plan for its power and transients
+----------------------------------------------------------------------
+
+The drawn macro was read with its extraction, its benches and a random workload kept outside the project, and the plan for its power was checked by arithmetic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The power bench on the whole extracted macro (capacitance only) gave 310 uW at tt against the 200 uW limit. The signed-off 176.5 uW came from estimated wire loads 2 to 3 times lighter than the drawn wiring.
+     - high
+     - The estimated loads are gone and every macro bench runs the whole extracted macro. The write-stop and sense delays now switch only in their own mode, the output latch no longer fights its own keeper, and the input latches carry less clock wiring: 291.5 uW. The row stays in the pending list, since the timing row and the input latches are not redrawn yet.
+     - The ``power`` row on the extracted macro, and the ``energy`` bench's tables in the design notes (``make energy``).
+   * - D2
+     - The macro bench made 4 writes and 7 reads, flipped no cell in four of the 16 columns, left 9 wordlines low and judged Q 15 ns after the edge, and ``signoff/macro.toml`` named a run that did not exist.
+     - medium
+     - A 29-cycle sequence writes a 0 and a 1 into every column in each mode, raises all 16 wordlines, reads row B alone after the dependable writes and judges Q 5 ns after the edge. The configuration's reason names only runs that are made.
+     - ``macro_errors`` and ``tests/test_macro_sequence.py``, which fails on a sequence that misses a column's polarity in either mode.
+   * - D7
+     - With the largest step free and trtol 7, two quiet cells of the extracted macro changed state within one 0.48 ns step, and a random workload read 26 wrong bits at tt.
+     - high
+     - The pattern and workload benches hold the largest step to 0.2 ns and the other macro benches to 0.1 ns, each with its reason beside the ``tran`` line. The pattern saves one storage node of every cell and fails when a cell that no write or link reached changes state. A fixed-seed random workload of the project's own runs as a make target.
+     - The convergence runs in the design notes (0.2 against 0.1 ns at tt and ss_cold: the same errors, Q samples and cell states, wordline widths within 6%), the pattern's ``cell_errors`` in the rows ``function_tt`` and ``bit_errors`` with ``tests/test_quiet_cells.py``, and ``make workload`` (0 errors in 117 reads at tt and ss_cold).
+   * - Q1
+     - The drawn wordlines and WLEN alone take the macro past 180 uW counted from the signed-off figure, so layout alone cannot close the power, and the plan's per-part table still summed to 155 uW.
+     - high
+     - The energy bench splits the extracted macro's supply by block and its wiring by net group, and each change was held to the per-part budget for the drawn macro (168 uW). The timing block came down by 8.8 uW only, because the drawn timing row loads each internal node with 10 to 16 fF, and a chain of minimum stages sized without that wiring gave 5.02 ns of access at ss_cold on the extracted macro.
+     - The ``energy`` bench's tables against the budget in the design notes, and the ``power`` row.

@@ -11,9 +11,9 @@ create_clock -name clk -period $period [get_ports clk]
 set clock_skew 0.5
 
 # input latch setup and hold at the pins, the worst over the locked corners rounded up
-# (bench latch_timing, schematic with the macro's loads)
-set macro_setup 0.35
-set macro_hold -0.03
+# (bench latch_timing, schematic latches with the drawn wiring of the macro's lines)
+set macro_setup 0.48
+set macro_hold -0.02
 
 # Read access, clock edge to latched output, is taken at the specification's bound. Q changes
 # only after sense enable, so its earliest change is taken at the edge itself.
