@@ -7,14 +7,16 @@ vbench vdd_bench 0 {vdd}
 * Six reads of the even column, 10 ns apart, each after 4 ns of precharge. Read 0 sets Q. Reads
 * 1 and 2 (row 0 holds 1, row 2 holds 0) are sensed as late as the control path senses, reads
 * 3 and 4 repeat them sensed twice as early, and read 5 is a dependable read of pair 2 with its link on. The
-* wordline falls as it falls in the control run, tail after the sense enable edge.
+* wordline falls as it falls in the control run, tail after the sense enable edge. Sense enable
+* stays high until 3.5 ns after the wordline rises, because on the extracted macro at ss_cold it
+* rises 1.8 ns after the wordline and the latch still needs its pulse.
 vpre_n_source pre_n_source 0 pwl(0 0
-+ 4n 0 4.1n {vdd} 8n {vdd} 8.1n 0
-+ 14n 0 14.1n {vdd} 18n {vdd} 18.1n 0
-+ 24n 0 24.1n {vdd} 28n {vdd} 28.1n 0
-+ 34n 0 34.1n {vdd} 38n {vdd} 38.1n 0
-+ 44n 0 44.1n {vdd} 48n {vdd} 48.1n 0
-+ 54n 0 54.1n {vdd} 58n {vdd} 58.1n 0)
++ 4n 0 4.1n {vdd} 9n {vdd} 9.1n 0
++ 14n 0 14.1n {vdd} 19n {vdd} 19.1n 0
++ 24n 0 24.1n {vdd} 29n {vdd} 29.1n 0
++ 34n 0 34.1n {vdd} 39n {vdd} 39.1n 0
++ 44n 0 44.1n {vdd} 49n {vdd} 49.1n 0
++ 54n 0 54.1n {vdd} 59n {vdd} 59.1n 0)
 vwl0_source wl0_source 0 pwl(0 0
 + 15n 0 15.1n {vdd} {15n + late + tail} {vdd} {15.1n + late + tail} 0
 + 35n 0 35.1n {vdd} {35n + early + tail} {vdd} {35.1n + early + tail} 0)
@@ -25,12 +27,12 @@ vwl2_source wl2_source 0 pwl(0 0
 vwl4_source wl4_source 0 pwl(0 0
 + 55n 0 55.1n {vdd} {55n + late + tail} {vdd} {55.1n + late + tail} 0)
 vsae_source sae_source 0 pwl(0 0
-+ {5n + late} 0 {5.1n + late} {vdd} 7.5n {vdd} 7.6n 0
-+ {15n + late} 0 {15.1n + late} {vdd} 17.5n {vdd} 17.6n 0
-+ {25n + late} 0 {25.1n + late} {vdd} 27.5n {vdd} 27.6n 0
-+ {35n + early} 0 {35.1n + early} {vdd} 37.5n {vdd} 37.6n 0
-+ {45n + early} 0 {45.1n + early} {vdd} 47.5n {vdd} 47.6n 0
-+ {55n + late} 0 {55.1n + late} {vdd} 57.5n {vdd} 57.6n 0)
++ {5n + late} 0 {5.1n + late} {vdd} 8.5n {vdd} 8.6n 0
++ {15n + late} 0 {15.1n + late} {vdd} 18.5n {vdd} 18.6n 0
++ {25n + late} 0 {25.1n + late} {vdd} 28.5n {vdd} 28.6n 0
++ {35n + early} 0 {35.1n + early} {vdd} 38.5n {vdd} 38.6n 0
++ {45n + early} 0 {45.1n + early} {vdd} 48.5n {vdd} 48.6n 0
++ {55n + late} 0 {55.1n + late} {vdd} 58.5n {vdd} 58.6n 0)
 vhigh_source high_source 0 {vdd}
 vlow_source low_source 0 0
 
