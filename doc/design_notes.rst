@@ -460,6 +460,12 @@ The ``model`` bench takes every parameter at the corner from three block runs (`
 
    Some values are still constants, each named in ``benches/model.py`` with its reason: the gate loads of the other seven bits that the column run adds to their drawn wiring (``OTHER_WORDLINE_GATES_FF``, ``OTHER_SAE_GATES_FF`` and ``OTHER_PRE_N_GATES_FF``, estimated from the leaves), the 0.2 ns window on which the bit is timed when the control path senses earlier than that, the ten seeds, and the 20 ns cycle. The model does not compare a write's time with the write pulse, so it cannot show a write failure; the ``write`` bench covers writes.
 
+Column run sense enable too short at the slow corners
+   On the whole extracted macro at ss_cold the control run put SAE 1.79 ns after the wordline, so the column run's sense enable, which fell at a fixed 2.5 ns after the wordline's rise, stayed up only 0.6 ns and the output latch did not resolve: the sign-off run gave no model figure at ss_cold and ss_hot. The column run's precharge now returns and its sense enable falls 1 ns later. At tt, sf_hot and ff_cold the model's figures are unchanged (9.87%, 10.02% and 12.23%), and at ss_cold and ss_hot it came within 8.61% and 8.81% of the transistors (hand runs).
+
+Sense enable slip lost by the model
+   The planted slip that takes SAE from GO was made in the timing schematic alone. Once the model's control run held the whole extracted macro, the drawn timing row still carried the correct gate, so the model's split at tt stayed at 1586.9 mV and the fault was not caught in the sign-off run. The patch now makes the same slip in the drawn timing row, and the fault rebuilds the layout. In a hand run of the patched copy at tt the control run put SAE 0.66 ns after the clock and the wordline 0.98 ns after it. The model's split fell to 0 mV, against the 100 mV of ``model_split``, and the transistor read left every bit of Q at the wrong level in two of its reads.
+
 Offset samples all alike
    The first offset samples gave -9.5703 mV at seeds 1 and 2. ``set rndseed`` changes nothing here, because the header's ``.option seed=1`` sets the draw, and a later ``.option seed`` is ignored, since ngspice keeps the first one it reads. The seed option now goes ahead of the header. The offset deck's own ``.param vdd=1.8`` would also have overridden the corner's supply, since ngspice keeps the last ``.param`` of a name, so the bench drops that line and the header sets the supply. The same seed gives the same ten samples in separate runs.
 

@@ -34,7 +34,7 @@ def butterfly(folder, output):
 def read_waves(folder, output):
     """Clock, wordline, sense enable, bitlines and output through the read of a stored 1 at 90 ns."""
     table = waveform.read_table(Path(folder) / "read.txt")
-    keep = (table["time"] >= 89.8e-9) & (table["time"] <= 92.3e-9)
+    keep = (table["time"] >= 89.8e-9) & (table["time"] <= 94.0e-9)
     figure, axis = plt.subplots(figsize=(7, 3.4))
     for name, label in (("clk_pin", "CLK"), ("xdut.wl0", "WL0"), ("xdut.sae", "SAE"),
                         ("xdut.xbit0_bl_even", "BL"), ("xdut.xbit0_blb_even", "BLB"), ("q0", "Q0")):
@@ -53,10 +53,10 @@ def corners(runs, output):
     figures = runs_module.corner_figures(runs)
     positions = range(len(runs_module.CORNERS))
     figure, (left, right) = plt.subplots(1, 2, figsize=(7, 3.2))
-    left.plot(positions, figures["access"], "o-", label="transistors, extracted slice")
+    left.plot(positions, figures["access"], "o-", label="transistors, extracted macro")
     left.plot(positions, figures["model_access"], "s--", label="model")
     left.set_ylabel("access, ns")
-    right.plot(positions, figures["split"], "o-", label="transistors, extracted slice")
+    right.plot(positions, figures["split"], "o-", label="transistors, extracted macro")
     right.plot(positions, figures["model_split"], "s--", label="model")
     right.axhline(100, color="grey", linewidth=0.8)
     right.set_ylabel("split at SAE, mV")

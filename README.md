@@ -24,35 +24,39 @@ The pins, the modes and the controller port of the mode sequencer are described 
 
 ## Results
 
-The column slice (16 cells, precharge and equalizer, mux leg, write driver and sense amplifier) is drawn by `layout/column_slice.tcl` in Magic and has its own configuration, `signoff/column_slice.toml`. In `signoff/purl_pair.toml` the extracted slice (capacitance only) runs in place of the even column of every bit, the odd columns keep estimated wire loads taken from the slice's extraction, and the pattern bench drives the macro through the sequencer in d_cosim from the controller's requests.
+The macro is drawn whole in Magic, tile by tile, and every bench of `signoff/purl_pair.toml` that holds it runs the whole drawn macro, extracted with capacitance (the `pattern`, `read`, `power` and `macro` benches, and the model's control and transistor runs). The model's column run holds the extracted bit tile, and the block benches that hold only part of the macro (`write`, `latch_timing`) take each line's drawn wiring from the extracted macro. No estimated wire load is left. The column slice (16 cells, precharge and equalizer, mux leg, write driver and sense amplifier) keeps its own configuration, `signoff/column_slice.toml`.
 
-The whole macro is drawn: 93.465 by 160.73 um (15,023 um2, 58.7 um2 a bit, against 17.4 to 24.8 um2 a bit for the kit's OpenRAM macros sky130_sram_1kbyte_1rw1r_32x256_8, _8x1024_8 and sky130_sram_2kbyte_1rw1r_32x512_8, which hold 32 to 64 times as many bits). Each tile is drawn by its own Magic script under `layout/`: the bit tile (the slice and an odd column, 9.2 by 87.55 um), the row periphery (the predecoder and a wordline driver at each pair's 7.5 um), the control block (timing and the 17 input latches) and the output latch row; `layout/purl_pair.tcl` places them, straps WL and CTRL across the array on metal3 with a via stack to every cell's pad, puts the signal pins on metal3 at the bottom edge and VDD and VSS on metal4 straps over the full height, and writes the GDS and the abstract LEF under `build/layout/`. `signoff/macro.toml` checks the macro and every tile (zero DRC errors in both decks, LVS match, the LEF) and runs the `macro` bench on the extracted macro at tt: seven reads in both modes with 0 errors, PAIR and LINK raised in one cycle with EN low. A strap joined to its neighbour's via stack in the top script is caught by LVS. The benches of `signoff/purl_pair.toml` do not run the extracted macro yet: they keep the extracted slice in the even column of every bit and the estimated wire loads of `spice/wires.spice` elsewhere, and the model's block runs take their loads from the same estimates.
+The macro measures 93.465 by 160.73 um (15,023 um2, 58.7 um2 a bit, against 17.4 to 24.8 um2 a bit for the kit's OpenRAM macros sky130_sram_1kbyte_1rw1r_32x256_8, _8x1024_8 and sky130_sram_2kbyte_1rw1r_32x512_8, which hold 32 to 64 times as many bits). Each tile is drawn by its own Magic script under `layout/`: the bit tile (the slice and an odd column, 9.2 by 87.55 um), the row periphery (the predecoder and a wordline driver at each pair's 7.5 um), the control block (timing and the 17 input latches) and the output latch row; `layout/purl_pair.tcl` places them, straps WL and CTRL across the array on metal3 with a via stack to every cell's pad, puts the signal pins on metal3 at the bottom edge and VDD and VSS on metal4 straps over the full height, and writes the GDS and the abstract LEF under `build/layout/`. `signoff/macro.toml` checks the macro and every tile (zero DRC errors in both decks, LVS match, the LEF) and runs the `macro` bench on the extracted macro at tt: 29 cycles that write a 0 and a 1 into every column in each mode, raise all 16 wordlines, read row B alone after the dependable writes and judge Q 5 ns after each edge. A strap joined to its neighbour's via stack in the top script is caught by LVS.
 
-The fresh-clone `.ci/run` of the final sources ended in SIGNOFF PASS for all three configurations, purl_pair, column_slice and macro. For column_slice: zero DRC errors in KLayout's and Magic's decks, an LVS match of 131 devices and 38 ports, the `slice` bench with 0 errors in 56 reads at all five corners on the extracted netlist. For purl_pair, the figures below (fixed seeds, 30 mismatch samples where a row asks for them).
+The figures below come from the fresh-clone `.ci/run` of commit 3017d73 (fixed seeds, 30 mismatch samples where a row asks for them), with the whole extracted macro in every macro bench. It ended in SIGNOFF PASS for column_slice and macro, and in SIGNOFF OPEN for purl_pair, whose only open row is power. One change followed that run: the model's column run holds its sense enable 1 ns longer, because at ss_cold and ss_hot its output latch had no time to resolve and the model bench gave no figure there. Hand runs of the model bench with it (`signoff sim signoff/purl_pair.toml model`) at the five locked corners gave the model's access within 8.6% (ss_cold) to 12.2% (ff_cold) of the transistors', and at tt and sf_hot the same figures as the sign-off run.
 
 | Row | Limit | Result | Worst corner | Source |
 |---|---|---|---|---|
-| Pattern bit errors, both modes (`function_tt`, `bit_errors`) | 0 bits | 0 at each of the five corners | all | extracted slice, through the sequencer |
-| Read access, clock edge to latched output, every word checked at the next edge | at most 5 ns | 1.76 ns (1.74 ns at ss_hot) | ss_cold | extracted slice |
-| Bitline split at sense enable | at least 100 mV | 708.6 mV (up to 1021 mV elsewhere) | ss_hot | extracted slice |
-| Average power at 50 MHz, alternating reads and writes | at most 200 uW | 176.5 uW | tt | extracted slice |
-| Sense amplifier offset, mean plus and minus three sigma | within 40 mV | -20.1 to +22.2 mV | tt | schematic |
+| Pattern bit errors, both modes, with every quiet cell checked (`function_tt`, `bit_errors`) | 0 bits | 0 at each of the five corners | all | extracted macro, through the sequencer |
+| Read access, clock edge to latched output, every word checked at the next edge | at most 5 ns | 4.30 ns (4.22 ns at ss_hot) | ss_cold | extracted macro |
+| Bitline split at sense enable | at least 100 mV | 1043.5 mV (up to 1639.9 mV elsewhere) | ss_hot | extracted macro |
+| Average power at 50 MHz, alternating reads and writes | at most 200 uW | 291.9 uW, not met (pending) | tt | extracted macro |
+| Sense amplifier offset, mean plus and minus three sigma | within 40 mV | -20.7 to +21.9 mV | tt | schematic |
 | Normal-mode read SNM, mean minus three sigma | at least 50 mV | 108.9 mV | sf_hot | schematic |
 | Dependable-mode read SNM, mean minus three sigma | at least 1.25 times normal | 1.39 times normal (344.6 mV) | ss_cold | schematic |
 | Supply where read SNM reaches zero (stretch) | gain aim 0.1 V | 0.454 V normal, 0.431 V dependable; the aim is not met | ss_cold | schematic |
-| Model access against the transistors (`model_agreement`) | within 15% | 4.0% (0.9% at the least) | sf_hot | model and extracted slice |
-| Model offset and latch window, from the corner's own runs | none | 22.9 to 24.4 mV, setup 0.141 to 0.342 ns | | schematic, ten fixed seeds |
-| Model split at sense enable (`model_split`, project row) | at least 100 mV | 878.9 mV | tt | model |
+| Model access against the transistors (`model_agreement`) | within 15% | 12.2% (8.6% at the least); ss_cold and ss_hot from the hand runs above | ff_cold | model and extracted macro |
+| Model split at sense enable (`model_split`, project row) | at least 100 mV | 1586.9 mV | tt | model |
 | Sequencer bench and reset test, with reset at every phase of a falling edge | 0 failures, 0 unknown outputs | 0 and 0 | | logic, Icarus |
 | Sequencer flow on sky130_fd_sc_hd, slow and fast, 5% derate | 0 violations, no negative slack | 0 violations, setup slack 0.955 ns, hold slack 0.214 ns | | OpenROAD |
-| Normal-mode write, wordline rise to flip as a share of the pulse, mean plus three sigma (`write_margin_normal`, project row) | at most 70% | 22.4% | fs_hot | extracted slice, schematic control path |
-| Dependable-mode write of a linked pair, the same (`write_margin_dependable`, project row) | at most 70% | 44.6% | fs_hot | extracted slice, schematic control path |
+| Normal-mode write, wordline rise to flip as a share of the pulse, mean plus three sigma (`write_margin_normal`, project row) | at most 70% | 22.8% | fs_hot | extracted slice, schematic control path with the drawn line loads |
+| Dependable-mode write of a linked pair, the same (`write_margin_dependable`, project row) | at most 70% | 42.3% | fs_hot | extracted slice, schematic control path with the drawn line loads |
+| Macro bench bit errors (`macro_errors`, configuration macro) | 0 bits | 0 in 18 reads | tt | extracted macro |
 
-The four planted faults were caught: the bitcell with its pulldown and access widths swapped by `read_snm_normal_sf_hot` (21.8 mV), the sense enable taken ahead of the wordline enable by `model_split` (0 mV), the sequencer raising LINK with the last copy write by `sequencer_bench` (548 failed checks), and a sense-amplifier latch nfet narrowed in the layout by LVS in column_slice.
+Power is the open row. The estimated wire loads that the earlier sign-off used were 2 to 3 times lighter than the drawn wiring, and the drawn macro drew 311.2 uW. The `energy` bench (`make energy`) splits the extracted macro's supply by block and its wiring by net group, and three changes brought it to 291.9 uW: the timing block's write-stop and sense delays switch only in their own mode, the output latch no longer fights its own keeper, and the input latches carry less clock wiring. The timing row's own wiring holds the read wordline up about 0.8 ns at tt, so every bitline of the selected row swings by 1.5 V or more in each read, and the precharge that recharges them takes 87 uW. A compact timing row and the input latches beside what they drive are the next steps; `signoff/pending` gives the row with its figure, and the design notes give the tables and every attempt.
 
-Runs outside CI are make targets, recorded in `doc/design_notes.rst`: `make -j5 crossings` (each block's shortest bench at fs_hot, fs_cold, ff_hot_low, ff_hot and sf_cold, and the pattern at fs_hot and fs_cold; 0 pattern errors), `make sweep-cell` (cell ratio and link width), `make half-select` (a half-selected linked pair during dependable writes), `make -j5 march` (a check of addressing and modes on the model: March C- and backgrounds with unequal rows A and B, both modes, with each locked corner's parameters; 0 failures) and `make -j3 latch-timing` (input setup and hold at every locked corner; at most 0.342 ns and -0.031 ns).
+The sign-off run caught the bitcell with its pulldown and access widths swapped (`read_snm_normal_sf_hot`), the sequencer raising LINK with the last copy write (`sequencer_bench`), the sense-amplifier latch nfet narrowed in the slice's layout (LVS in column_slice) and the wordline strap joined to its neighbour's via stack (LVS in macro). It did not catch the sense enable taken ahead of the wordline enable, because that slip was made in the timing schematic alone while the model's control run now holds the drawn macro. The slip is now made in the drawn timing row too, and the fault builds the layout again. In a hand run of the patched copy (model bench at tt) the model's split fell to 0 mV against the 100 mV of `model_split`, and the transistor read returned wrong words.
 
-The whole `.ci/run` on a fresh clone of the final sources, under `/usr/bin/time -v` with an empty HOME, took 33 minutes 47 seconds of wall time on 8 cores and 160 CPU minutes (9,425 s user, 178 s system), with a largest resident size of 2.31 GB, within the project's cap of 220 CPU minutes. By the times of their run folders the benches took, in minutes: pattern 81 (13.3 to 15.1 a corner, 24.0 at ff_cold), model 23 (7.8 at ff_cold), read 10.5, vmin 10.7, offset 8.5, write 5.4, snm 3.6, power 2.2, flow 1.5, the sequencer under a minute, the purl_pair faults 10.5, and for macro.toml the `macro` bench 3.5 at tt on the extracted macro and its checks and fault under a minute. No bench came near half its limit (the pattern's 24.0 of 100 minutes at ff_cold). An earlier fresh-clone run of the same circuit and benches on a slower machine took 348 CPU minutes and 1 hour 5 minutes of wall time, every bench 1.7 to 2.4 times as long for the same number of time points, so this figure depends on the machine. The pattern at ff_cold is the longest run because Newton needs about 7 iterations a time point there (a hand run of its deck: 16,432 points, 116,299 iterations, 1,354 s of transient analysis) against about 5 at tt (see the design notes).
+Runs outside CI are make targets, recorded in `doc/design_notes.rst`: `make energy` (power by block and wiring charge by net group on the extracted macro at tt), `make -j2 workload` (a fixed-seed random workload through the sequencer on the extracted macro at tt and ss_cold, with the quiet-cell check; 0 errors in 117 reads at both), `make -j2 read-rc` (the read at ss_cold with the macro's resistance extracted: 4.58 ns against 4.03 ns with capacitance only, before the power changes), `make -j5 crossings`, `make sweep-cell`, `make half-select`, `make -j5 march` and `make -j3 latch-timing` (input setup and hold at every locked corner with the drawn line loads; at most 0.478 ns and -0.029 ns).
+
+The largest time step of every macro bench is bounded: 0.2 ns in the pattern and workload, 0.1 ns elsewhere. With it free, quiet cells of the extracted macro changed state within one long step. Against 0.1 ns, the pattern at 0.2 ns gave the same errors, Q samples and cell states at tt and ss_cold, but wordline pulse widths moved by up to 6% at ss_cold, so the pattern judges function and not timing, and the 0.1 ns of the timing benches has not been checked against a smaller step. The bounded step costs 1.39 times the free step's CPU time in the pattern.
+
+The whole `.ci/run` on a fresh clone of commit 3017d73, under `/usr/bin/time -v` with an empty HOME, took 54 minutes 59 seconds of wall time on 8 cores and 233 CPU minutes (13,820 s user, 169 s system), with a largest resident size of 2.49 GB. It ended with exit status 2, because purl_pair failed on the two model runs and the fault mended since. By the times of their run folders the benches took, in minutes: pattern 149 (24 to 39 a corner), model 29 (five corners, two of them stopped early; a whole run is 7 to 12), offset 11.7, read 11.4, vmin 10.7, the purl_pair faults 7.5, the `macro` bench 7.5 at tt, write 6.0, slice 4.2, snm 3.1, power 2.8 and flow 1.7. The longest single run, the pattern at ff_cold, took 39 of its 100 minutes, and the model's longest 12 of its 50, so every bench stays within half its limit. The figure passes the project's cap of 220 CPU minutes by the bounded step's cost alone: the pattern took 81 CPU minutes with the free step on the extracted slice, and 149 now with the 0.2 ns step on the extracted macro,. The architecture's order of runs that leave CI names none that exists yet, and no row of the specification leaves it. With the model's two slow corners and the fault's layout rebuild the next run will take about 25 CPU minutes more, about 260 in all, which on a machine of 2 cores would pass 120 minutes of wall time; this figure depends on the machine, and the pattern's step is not loosened to meet it.
 
 ![Butterflies of one cell at tt, from the snm bench](doc/figures/butterfly_tt.png)
 
@@ -68,14 +72,14 @@ The whole `.ci/run` on a fresh clone of the final sources, under `/usr/bin/time 
 
 ![Periphery and first two pairs of the slice](doc/figures/column_slice_detail.png)
 
-`make plots RUNS=...` draws the first three from a sign-off run's folder (these come from the fresh-clone CI run: the snm bench at tt on the schematic, the read and model benches on the extracted slice) and the layout pictures from the drawn slice.
+`make plots RUNS=...` draws the first three from a sign-off run's folder and the layout pictures from the drawn slice and macro. These come from the fresh-clone CI run of commit 3017d73 (the snm bench at tt on the schematic, the read and model benches on the extracted macro), with the model's ss_cold and ss_hot points from the hand runs after the column run's fix. The read waveform shows why the macro draws too much: the read wordline falls about 0.35 ns before SAE rises at tt, and by then the bitline has fallen to 0.13 V.
 
 ## Running it
 
-You need the tools of this machine: xschem, ngspice, Magic, netgen, KLayout, Icarus Verilog, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`, by default /opt/orfs/flow), Python 3 with NumPy and pytest (and matplotlib for `make plots`), and `signoff`, the sign-off command, which judges every figure against the specification's limits. Only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every miss on the pending list, `signoff/pending`, which `make check` prints first. It is now empty.
+You need the tools of this machine: xschem, ngspice, Magic, netgen, KLayout, Icarus Verilog, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`, by default /opt/orfs/flow), Python 3 with NumPy and pytest (and matplotlib for `make plots`), and `signoff`, the sign-off command, which judges every figure against the specification's limits. Only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every miss on the pending list, `signoff/pending`, which `make check` prints first. It now holds the power row.
 
 ```
-make demo     # netlists the cells and runs the pattern at the typical corner, printing its figures
+make demo     # builds everything and runs the pattern at the typical corner on the extracted macro, printing its figures
 make check    # builds everything from source, runs the tests and signoff run on the three configurations
 ```
 
@@ -86,7 +90,7 @@ make check    # builds everything from source, runs the tests and signoff run on
 | Folder | Contents |
 |---|---|
 | xschem/ | Leaf cells as xschem schematics, with the reason for each size beside the device |
-| spice/ | Hand-written levels above the leaves, from the pair to the macro, and the estimated wire loads |
+| spice/ | Hand-written levels above the leaves, from the pair to the macro |
 | benches/ | ngspice testbenches, the model bench with its block runs, the Icarus benches of the sequencer and model, and a few block benches for hand runs |
 | measure/ | Sequences, stimuli and measurements in Python |
 | tests/ | Tests of the measurements, their cases and the planted faults |

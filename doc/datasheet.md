@@ -2,7 +2,7 @@
 
 purl-pair is a 256-bit single-port SRAM macro for SKY130, built from nfet_01v8 and pfet_01v8 devices for a 1.62 to 1.98 V supply and -40 to 125 C. Its array holds 16 by 16 7T cells. Rows 2p and 2p+1 form pair p, and the seventh device of each cell, an nfet gated by CTRL, can join the two cells of a column into one 14T cell. In normal mode you store 32 words of 8 bits. In dependable mode you store 16 words, and every read sees nearly twice the cell ratio, so the read margin holds when the supply sags or the die runs hot or cold. You trade half the capacity for that margin at run time, through the mode sequencer that comes with the macro.
 
-Every figure below names the run that made it and says whether it comes from the model, the schematic or the extracted slice. "Extracted slice" means the whole macro in transistors with the drawn column slice, extracted with capacitance, in place of the even column of every bit. The sign-off runs are those of `.ci/run` on a fresh clone (`signoff run signoff/purl_pair.toml` and `signoff/column_slice.toml`), with fixed seeds and 30 mismatch samples where a row asks for them.
+Every figure below names the run that made it and says whether it comes from the model, the schematic or the extracted macro. "Extracted macro" means the whole drawn macro, extracted with capacitance. The sign-off runs are those of `.ci/run` on a fresh clone (`signoff run` on `signoff/purl_pair.toml`, `signoff/column_slice.toml` and `signoff/macro.toml`), with fixed seeds and 30 mismatch samples where a row asks for them.
 
 ## Pins
 
@@ -56,33 +56,23 @@ All timing is at 50 MHz (20 ns cycle), with the reference edge the 50% point of 
 
 | Corner | Process, supply, temperature | Read access (ns) | Input setup (ns) | Input hold (ns) |
 |---|---|---|---|---|
-| tt | tt, 1.80 V, 27 C | 1.21 | 0.192 | -0.047 |
-| ss_cold | ss, 1.62 V, -40 C | 1.76 | 0.342 | -0.036 |
-| ss_hot | ss, 1.62 V, 125 C | 1.74 | 0.279 | -0.069 |
-| ff_cold | ff, 1.98 V, -40 C | 0.86 | 0.141 | -0.031 |
-| sf_hot | sf, 1.62 V, 125 C | 1.50 | 0.246 | -0.054 |
+| tt | tt, 1.80 V, 27 C | 2.84 | 0.307 | -0.048 |
+| ss_cold | ss, 1.62 V, -40 C | 4.30 | 0.478 | -0.039 |
+| ss_hot | ss, 1.62 V, 125 C | 4.22 | 0.459 | -0.068 |
+| ff_cold | ff, 1.98 V, -40 C | 2.05 | 0.224 | -0.029 |
+| sf_hot | sf, 1.62 V, 125 C | 3.45 | 0.377 | -0.037 |
 
-Read access runs from the clock edge to the last crossing of half supply by any bit of Q before the next edge, the worst of three reads that toggle every bit, from the `read` bench on the extracted slice in the sign-off run. A read counts only if Q holds the expected word at the next rising edge, so a glitch that ends on the wrong word fails it. The specification bounds it at 5 ns at the slow corner. Setup and hold are the worst over all 17 inputs and both data edges, from `make latch-timing` on the schematic: an input must be stable from 0.35 ns before the rising edge to the edge itself at every corner. The sequencer gives half a cycle on each side. The cycle is 20 ns in every bench, and no shorter cycle has been run.
+Read access runs from the clock edge to the last crossing of half supply by any bit of Q before the next edge, the worst of three reads that toggle every bit, from the `read` bench on the extracted macro in the sign-off run. A read counts only if Q holds the expected word at the next rising edge, so a glitch that ends on the wrong word fails it. The specification bounds it at 5 ns at the slow corner. Setup and hold are the worst over all 17 inputs and both data edges, from `make latch-timing` on the schematic latches and timing block with the drawn wiring of the macro's lines: an input must be stable from 0.48 ns before the rising edge to the edge itself at every corner. The sequencer gives half a cycle on each side. The cycle is 20 ns in every bench, and no shorter cycle has been run.
 
 ## Power
 
-Average power at 50 MHz with alternating reads and writes of changing words is 176.5 uW at tt, 1.8 V and 27 C (`power` bench, extracted slice), against the specification's 200 uW. At ff, 1.98 V and 125 C the same bench gave 298.5 uW in a hand run with the extracted slice (`make -j5 crossings`), which no row bounds.
+Average power at 50 MHz with alternating reads and writes of changing words is 291.9 uW at tt, 1.8 V and 27 C (`power` bench, extracted macro, sign-off run). This misses the specification's 200 uW, and the row stands in the pending list. By block (`make energy`, extracted macro, hand run) the timing block draws 96.6 uW, the precharge of the bitlines 87.4 uW, the input latches 35.5 uW, the output latches 32.2 uW, the row periphery 25.4 uW and the sense amplifiers and write drivers 13.0 uW. At ss_cold the macro drew 246.6 uW before the last power changes (hand run). An earlier figure of 176.5 uW came from estimated wire loads, not from the drawn macro.
 
 ## Write margin
 
-A write must flip its cell well inside the wordline pulse that the control path gives. The `write` bench writes one cell in normal mode and a linked pair in dependable mode, both directions, through the drawn write path (extracted slice, its write driver and mux leg) with the control path's pulse and WLB lag at the corner, and gives the time from the wordline's 50% rise to the flip of the storage nodes as a share of the pulse. The figures are mean plus three sigma of 30 mismatch samples. The project holds them to at most 70% at fs_hot and fs_cold (slow nMOS and fast pMOS at 1.62 V), the write-worst skew, in the sign-off run; the locked corners come from a hand run of the same bench.
+A write must flip its cell well inside the wordline pulse that the control path gives. The `write` bench writes one cell in normal mode and a linked pair in dependable mode, both directions, through the drawn write path (extracted slice, its write driver and mux leg) with the control path's pulse and WLB lag at the corner, the control path's lines loaded with their drawn wiring from the extracted macro, and gives the time from the wordline's 50% rise to the flip of the storage nodes as a share of the pulse. The figures are mean plus three sigma of 30 mismatch samples. The project holds them to at most 70% at fs_hot and fs_cold (slow nMOS and fast pMOS at 1.62 V), the write-worst skew. The sign-off run gave 22.8% and 42.3% at fs_hot, and a hand run of the final timing block 21.7% and 40.2% at fs_cold. The locked corners have not been run with the drawn line loads. The `control` bench gives write pulses of 1.20 ns at tt, 1.81 ns at ss_cold, 1.84 ns at ss_hot, 0.84 ns at ff_cold, 1.49 ns at sf_hot and 1.54 ns at fs_hot (schematic).
 
-| Corner | Normal write (%) | Dependable write (%) | Wordline pulse (ns) | WLB lag (ns) |
-|---|---|---|---|---|
-| fs_hot | 22.4 | 44.6 | 1.39 | 0.450 |
-| fs_cold | 20.2 | 40.4 | 1.37 | 0.420 |
-| tt | 15.6 | 28.6 | 1.12 | 0.355 |
-| ss_cold | 17.6 | 27.8 | 1.72 | 0.539 |
-| ss_hot | 18.2 | 40.5 | 1.68 | 0.548 |
-| ff_cold | 14.3 | 24.7 | 0.78 | 0.239 |
-| sf_hot | 13.1 | 22.5 | 1.39 | 0.447 |
-
-In dependable mode cell B usually follows cell A through the link before WLB rises, so the figure is the later of the two cells' flips. The pattern also runs at fs_hot and fs_cold, through the sequencer with nominal devices, with 0 errors (`make crossings`).
+In dependable mode cell B usually follows cell A through the link before WLB rises, so the figure is the later of the two cells' flips. The pattern also ran at fs_hot and fs_cold, through the sequencer with nominal devices, with 0 errors (`make crossings`), on the extracted slice with estimated wire loads; it has not been run there on the extracted macro.
 
 ## Read margins
 
@@ -98,33 +88,34 @@ Read SNM is the largest square of the butterfly, with the loops broken, taken on
 
 The specification asks for at least 50 mV in normal mode at the worst corner and at least 1.25 times that in dependable mode at the same corner. The supply at which the read SNM reaches zero, mean plus three sigma of 30 samples at ss_cold, is 0.454 V in normal mode and 0.431 V in dependable mode (`vmin` bench, schematic). The specification's stretch aim of a 100 mV lower supply in dependable mode is not met, because below about 0.5 V the read SNM falls to the hold SNM in both modes.
 
-The sense amplifier's input offset, mean plus and minus three sigma of 30 samples, lies within -20.1 to +22.2 mV at every corner, the widest at tt (`offset` bench, schematic), within the specification's 40 mV. The bitline split at sense enable is at least 709.8 mV, at ss_hot, and reaches 1012.9 mV at ff_cold (`read` bench, extracted slice).
+The sense amplifier's input offset, mean plus and minus three sigma of 30 samples, lies within -20.7 to +21.9 mV at every corner, the widest at tt (`offset` bench, schematic), within the specification's 40 mV. The bitline split at sense enable is at least 1043.5 mV, at ss_hot, and reaches 1639.9 mV at ff_cold (`read` bench, extracted macro).
 
 ## Corners and results
 
-All results below come from the sign-off run of `.ci/run` on a fresh clone of the final sources, which ended in SIGNOFF PASS for both `purl_pair` and `column_slice`.
+All results below come from the sign-off run of `.ci/run` on a fresh clone, which ended in SIGNOFF PASS for `column_slice` and `macro` and in SIGNOFF OPEN for `purl_pair`, whose one open row is power.
 
 | Row | Limit | Result | Worst corner | Source |
 |---|---|---|---|---|
-| Pattern bit errors, both modes | 0 bits | 0 at every corner | all five | extracted slice, driven through the sequencer |
-| Read access | at most 5 ns | 1.76 ns | ss_cold | extracted slice |
-| Bitline split at sense enable | at least 100 mV | 708.6 mV | ss_hot | extracted slice |
-| Average power, tt | at most 200 uW | 176.5 uW | tt | extracted slice |
-| Sense amplifier offset, three sigma | within 40 mV | -20.1 to +22.2 mV | tt | schematic |
+| Pattern bit errors, both modes, every quiet cell checked | 0 bits | 0 at every corner | all five | extracted macro, driven through the sequencer |
+| Read access | at most 5 ns | 4.30 ns | ss_cold | extracted macro |
+| Bitline split at sense enable | at least 100 mV | 1043.5 mV | ss_hot | extracted macro |
+| Average power, tt | at most 200 uW | 291.9 uW, not met | tt | extracted macro |
+| Sense amplifier offset, three sigma | within 40 mV | -20.7 to +21.9 mV | tt | schematic |
 | Normal-mode read SNM, mean minus three sigma | at least 50 mV | 108.9 mV | sf_hot | schematic |
 | Dependable-mode read SNM, mean minus three sigma | at least 1.25 times normal | 1.39 times (344.6 mV) | ss_cold | schematic |
-| Model access against transistors | within 15% | 4.0% | sf_hot | model and extracted slice |
-| Model split at sense enable, tt | at least 100 mV | 878.9 mV | tt | model |
+| Model access against transistors | within 15% | 12.2% | ff_cold | model and extracted macro |
+| Model split at sense enable, tt | at least 100 mV | 1586.9 mV | tt | model |
 | Sequencer bench, reset test | 0 failures, 0 unknown outputs | 0 and 0 | one run | logic, Icarus |
 | Sequencer flow, sky130_fd_sc_hd | 0 violations, no negative slack | 0 violations, setup 0.955 ns, hold 0.214 ns | slow and fast together | OpenROAD |
-| Normal-mode write, share of the wordline pulse, mean plus three sigma (project row) | at most 70% | 22.4% | fs_hot | extracted slice, schematic control path |
-| Dependable-mode write of a linked pair, the same (project row) | at most 70% | 44.6% | fs_hot | extracted slice, schematic control path |
+| Normal-mode write, share of the wordline pulse, mean plus three sigma (project row) | at most 70% | 22.8% | fs_hot | extracted slice, schematic control path with drawn line loads |
+| Dependable-mode write of a linked pair, the same (project row) | at most 70% | 42.3% | fs_hot | extracted slice, schematic control path with drawn line loads |
+| Macro bench bit errors (project row) | 0 bits | 0 in 18 reads | tt | extracted macro |
 
 The locked corners are tt (1.8 V, 27 C), ss at 1.62 V and both -40 and 125 C, ff at 1.98 V and -40 C, and sf (fast nMOS, slow pMOS) at 1.62 V and 125 C, the read-SNM corner. Every block's shortest bench also ran once at fs_hot, fs_cold, ff_hot_low, ff_hot and sf_cold (`make -j5 crossings`, recorded in the design notes).
 
 ## The model
 
-`model/purl_pair_model.sv` is a real-number SystemVerilog model of the macro for timing budgets and logic benches. A read raises its wordline after `WORDLINE_NS`, the bitline split grows as the cell current over the bitline capacitance and stops at the supply, the latch resolves at `SENSE_ENABLE_NS` if the split exceeds the offset, and Q follows after the output delay of its edge plus a regeneration term. The model marks both cells of a pair column unknown when LINK is high over unequal rows or a write raises both wordlines over them, and loses every word when an input moves inside the latch window. The `model` bench takes every parameter at the corner from block runs on the extracted slice and compares the model's read access with the macro's. In the sign-off run the model's access came within 0.9% to 4.0% (sf_hot) of the transistors', and its split at sense enable was 878.9 mV at tt. The `model` bench also runs ten fixed-seed mismatch samples of the sense amplifier and senses at the offset's mean plus three sigma (22.9 to 24.4 mV across the locked corners), and it takes the latch window from the `latch_timing` deck at the corner. A few values are constants, each named in `benches/model.py` with its reason: the loads of the other seven bits in the column run, estimated from the leaves and the drawn slice's wiring; the 0.2 ns window on which the bit is timed when the control path senses earlier; the ten offset seeds; and the 20 ns cycle. The logic benches run the model with its default offset of 40 mV and window of 0.35 and 0.05 ns. The model does not time writes against the write pulse, so it cannot show a write failure. `make -j5 march`, a hand run outside CI, is a check of addressing and modes on the model, not evidence at the corner, since the model's splits stay far above its offset: March C- over every word in both modes and two backgrounds with unequal rows A and B through entry and exit gave 0 failures at all five corners' parameters, and its directed checks of the link and pair-write rules passed.
+`model/purl_pair_model.sv` is a real-number SystemVerilog model of the macro for timing budgets and logic benches. A read raises its wordline after `WORDLINE_NS`, the bitline split grows as the cell current over the bitline capacitance and stops at the supply, the latch resolves at `SENSE_ENABLE_NS` if the split exceeds the offset, and Q follows after the output delay of its edge plus a regeneration term. The model marks both cells of a pair column unknown when LINK is high over unequal rows or a write raises both wordlines over them, and loses every word when an input moves inside the latch window. The `model` bench takes every parameter at the corner from block runs (the control path in the whole extracted macro, one extracted bit tile with the other bits' drawn wiring) and compares the model's read access with the macro's. In hand runs at the five locked corners the model's access came within 8.6% (ss_cold) to 12.2% (ff_cold) of the transistors'; the sign-off run gave the same figures at tt, sf_hot and ff_cold, and no figure at ss_cold and ss_hot, where the column run's sense enable was then too short for the latch. Its split at sense enable was 1586.9 mV at tt. The `model` bench also runs ten fixed-seed mismatch samples of the sense amplifier and senses at the offset's mean plus three sigma (22.9 to 24.4 mV across the locked corners), and it takes the latch window from the `latch_timing` deck at the corner. A few values are constants, each named in `benches/model.py` with its reason: the gate loads of the other seven bits in the column run, estimated from the leaves; the 0.2 ns window on which the bit is timed when the control path senses earlier; the ten offset seeds; and the 20 ns cycle. The logic benches run the model with its default offset of 40 mV and window of 0.35 and 0.05 ns. The model does not time writes against the write pulse, so it cannot show a write failure. `make -j5 march`, a hand run outside CI, is a check of addressing and modes on the model, not evidence at the corner, since the model's splits stay far above its offset: March C- over every word in both modes and two backgrounds with unequal rows A and B through entry and exit gave 0 failures at all five corners' parameters, and its directed checks of the link and pair-write rules passed.
 
 ## Layout
 
@@ -147,7 +138,7 @@ Each signal pin is a 0.33 by 0.8 um metal3 pad. The LEF marks as pin only the fo
 
 For comparison, the OpenRAM macros of the kit on this machine are 32 times larger and dual-ported: sky130_sram_1kbyte_1rw1r_32x256_8 takes 23.3 um2 a bit and sky130_sram_2kbyte_1rw1r_32x512_8 17.4 um2. At 256 bits the periphery of purl-pair takes most of its area, since its 7T cell alone is 4.6 by 3.75 um (17.25 um2) under logic rules.
 
-In `signoff/macro.toml` the macro and each tile have zero DRC errors in KLayout's and Magic's decks and an LVS match (the macro 2,647 devices and 28 ports), the LEF check passes, and the `macro` bench, which writes and reads seven words in both modes at 50 MHz on the extracted macro with PAIR and LINK raised in a cycle with EN low, reads back with 0 errors at tt. The benches of `signoff/purl_pair.toml` still run the extracted column slice in the even column of every bit, with estimated wire loads on the odd columns and the lines between blocks.
+In `signoff/macro.toml` the macro and each tile have zero DRC errors in KLayout's and Magic's decks and an LVS match, the LEF check passes, and the `macro` bench reads back with 0 errors in 18 reads at tt. It writes a 0 and a 1 into every column in each mode at 50 MHz on the extracted macro, with PAIR and LINK raised in a cycle with EN low, raises all 16 wordlines, reads row B alone after the dependable writes and judges Q 5 ns after each edge. Every bench of `signoff/purl_pair.toml` that holds the macro runs it whole and extracted.
 
 ![The corner where the row periphery, the latch row and the first bit tiles meet](figures/purl_pair_corner.png)
 
@@ -157,8 +148,8 @@ The column slice on its own, `layout/column_slice.tcl`, keeps its own sign-off c
 
 ![Butterflies of cell A alone and of the linked pair at tt](figures/butterfly_tt.png)
 
-![Read access and bitline split against corner, transistors with the extracted slice and the model](figures/corners.png)
+![Read access and bitline split against corner, transistors with the extracted macro and the model](figures/corners.png)
 
 ![A read of a stored 1 at tt](figures/read_tt.png)
 
-`make plots` draws these from the sign-off run: the butterflies from the first mismatch sample of the `snm` bench at tt (schematic), the corner curves from the `read` and `model` benches, and the read waveform from the `read` bench at tt (extracted slice).
+`make plots` draws these from the sign-off run (the model's ss_cold and ss_hot points from hand runs, see the README): the butterflies from the first mismatch sample of the `snm` bench at tt (schematic), the corner curves from the `read` and `model` benches, and the read waveform from the `read` bench at tt (extracted macro).
