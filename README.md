@@ -28,7 +28,7 @@ The macro is drawn whole in Magic, tile by tile, and every bench of `signoff/pur
 
 The macro measures 93.465 by 160.73 um (15,023 um2, 58.7 um2 a bit, against 17.4 to 24.8 um2 a bit for the kit's OpenRAM macros sky130_sram_1kbyte_1rw1r_32x256_8, _8x1024_8 and sky130_sram_2kbyte_1rw1r_32x512_8, which hold 32 to 64 times as many bits). Each tile is drawn by its own Magic script under `layout/`: the bit tile (the slice and an odd column, 9.2 by 87.55 um), the row periphery (the predecoder and a wordline driver at each pair's 7.5 um), the control block (timing and the 17 input latches) and the output latch row; `layout/purl_pair.tcl` places them, straps WL and CTRL across the array on metal3 with a via stack to every cell's pad, puts the signal pins on metal3 at the bottom edge and VDD and VSS on metal4 straps over the full height, and writes the GDS and the abstract LEF under `build/layout/`. `signoff/macro.toml` checks the macro and every tile (zero DRC errors in both decks, LVS match, the LEF) and runs the `macro` bench on the extracted macro at tt: 29 cycles that write a 0 and a 1 into every column in each mode, raise all 16 wordlines, read row B alone after the dependable writes and judge Q 5 ns after each edge. A strap joined to its neighbour's via stack in the top script is caught by LVS.
 
-The figures below come from the fresh-clone `.ci/run` of commit 3017d73 (fixed seeds, 30 mismatch samples where a row asks for them), with the whole extracted macro in every macro bench. It ended in SIGNOFF PASS for column_slice and macro, and in SIGNOFF OPEN for purl_pair, whose only open row is power. One change followed that run: the model's column run holds its sense enable 1 ns longer, because at ss_cold and ss_hot its output latch had no time to resolve and the model bench gave no figure there. Hand runs of the model bench with it (`signoff sim signoff/purl_pair.toml model`) at the five locked corners gave the model's access within 8.6% (ss_cold) to 12.2% (ff_cold) of the transistors', and at tt and sf_hot the same figures as the sign-off run.
+The figures below come from the fresh-clone `.ci/run` of commit 3017d73 (fixed seeds, 30 mismatch samples where a row asks for them), with the whole extracted macro in every macro bench. It ended in SIGNOFF PASS for column_slice and macro and in SIGNOFF FAIL for purl_pair. Besides the power row, which stands in the pending list, the model bench gave no figure at ss_cold and ss_hot, and the sense enable slip was not caught (below). Two changes followed that run, and the whole CI has not been run again since: the model's column run holds its sense enable 1 ns longer, because at ss_cold and ss_hot its output latch had no time to resolve, and the slip is planted in the layout too. Hand runs of the model bench with it (`signoff sim signoff/purl_pair.toml model`) at the five locked corners gave the model's access within 8.6% (ss_cold) to 12.2% (ff_cold) of the transistors', and at tt and sf_hot the same figures as the sign-off run.
 
 | Row | Limit | Result | Worst corner | Source |
 |---|---|---|---|---|

@@ -92,7 +92,7 @@ The sense amplifier's input offset, mean plus and minus three sigma of 30 sample
 
 ## Corners and results
 
-All results below come from the sign-off run of `.ci/run` on a fresh clone, which ended in SIGNOFF PASS for `column_slice` and `macro` and in SIGNOFF OPEN for `purl_pair`, whose one open row is power.
+All results below come from the sign-off run of `.ci/run` on a fresh clone, which ended in SIGNOFF PASS for `column_slice` and `macro` and in SIGNOFF FAIL for `purl_pair`: the power row is missed and pending, and the model gave no figure at ss_cold and ss_hot until its column run was mended, after which hand runs gave the figures below.
 
 | Row | Limit | Result | Worst corner | Source |
 |---|---|---|---|---|
