@@ -5,7 +5,7 @@ import re
 
 import numpy
 
-from .model_fit import _farads
+from .model_fit import _farads, subcircuit_lines
 
 SUPPLY, GROUND = "VDD", "VSS"
 
@@ -71,38 +71,10 @@ class Device:
     rest: tuple
 
 
-def _subcircuit_lines(text, subcircuit):
-    """Lines inside one subcircuit, continuation lines joined."""
-    joined = []
-    for line in text.splitlines():
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
-    inside = found = False
-    for line in joined:
-        words = line.split()
-        if not words:
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            inside = len(words) > 1 and words[1] == subcircuit
-            found = found or inside
-            if inside:
-                yield line
-            continue
-        if inside:
-            yield line
-        if keyword == ".ends":
-            inside = False
-    if not found:
-        raise ValueError(f"the netlist holds no subcircuit {subcircuit}")
-
-
 def parse(text, subcircuit="purl_pair"):
     """Transistors and capacitors of an extracted subcircuit."""
     devices, capacitors = [], []
-    for line in _subcircuit_lines(text, subcircuit):
+    for line in subcircuit_lines(text, subcircuit):
         words = line.split()
         letter = words[0][0].lower()
         if letter == "x" and len(words) >= 6:
@@ -235,7 +207,7 @@ def read_raw(path):
 
 def ports(netlist_text, instance_text, subcircuit="purl_pair"):
     """Nets outside the instance that its ports reach, by port name."""
-    header = next(_subcircuit_lines(netlist_text, subcircuit)).split()[2:]
+    header = next(subcircuit_lines(netlist_text, subcircuit)).split()[2:]
     joined = " ".join(line[1:] if line.startswith("+") else line for line in instance_text.splitlines())
     words = joined.split()
     if len(words) != len(header) + 2 or words[-1] != subcircuit:

@@ -28,12 +28,16 @@ def printed(text, names):
     return values
 
 
-def net_capacitance_ff(netlist, subcircuit, net):
-    """Wiring capacitance of one net of a subcircuit, all capacitors that touch it, in fF."""
-    inside = False
-    found = False
-    total = 0.0
-    for line in netlist.splitlines():
+def subcircuit_lines(text, subcircuit):
+    """Lines inside one subcircuit, continuation lines joined."""
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    inside = found = False
+    for line in joined:
         words = line.split()
         if not words:
             continue
@@ -41,17 +45,27 @@ def net_capacitance_ff(netlist, subcircuit, net):
         if keyword == ".subckt":
             inside = len(words) > 1 and words[1] == subcircuit
             found = found or inside
+            if inside:
+                yield line
             continue
+        if inside:
+            yield line
         if keyword == ".ends":
             inside = False
-            continue
-        if not inside or keyword[0] != "c" or len(words) < 4:
+    if not found:
+        raise ValueError(f"the netlist holds no subcircuit {subcircuit}")
+
+
+def net_capacitance_ff(netlist, subcircuit, net):
+    """Wiring capacitance of one net of a subcircuit, all capacitors that touch it, in fF."""
+    total = 0.0
+    for line in subcircuit_lines(netlist, subcircuit):
+        words = line.split()
+        if words[0][0].lower() != "c" or len(words) < 4:
             continue
         ends = words[1:3]
         if net in ends and ends[0] != ends[1]:
             total += _farads(words[3])
-    if not found:
-        raise ValueError(f"the netlist holds no subcircuit {subcircuit}")
     return total * 1e15
 
 

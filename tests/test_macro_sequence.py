@@ -2,13 +2,12 @@
 
 import dataclasses
 
-import numpy
 import pytest
 
 from measure import pattern_check, sequence
+from test_pattern_check import ideal, write_table
 
 VDD = 1.8
-STEP_NS = 0.1
 NEAR_AND_FAR_ROWS = {0, 1, 14, 15}
 
 
@@ -163,31 +162,6 @@ def test_sequence_stays_short():
     assert len(sequence.macro_sequence()) <= 30
 
 
-def settled_table(cycles, q_delay_ns):
-    """Outputs that settle q_delay_ns after each read's edge, with wordlines and CTRL as the mode table says."""
-    time = numpy.arange(0, sequence.edge_ns(len(cycles)) + 1, STEP_NS)
-    table = {"time": time * 1e-9}
-    table |= {f"q{bit}": numpy.zeros_like(time) for bit in range(sequence.BITS)}
-    table |= {f"xdut.wl{row}": numpy.zeros_like(time) for row in range(sequence.ROWS)}
-    table |= {f"xdut.ctrl{pair}": numpy.zeros_like(time) for pair in range(sequence.PAIRS)}
-    for index, cycle in enumerate(cycles):
-        edge = sequence.edge_ns(index)
-        if cycle.read:
-            for bit in range(sequence.BITS):
-                table[f"q{bit}"][time >= edge + q_delay_ns] = VDD * ((cycle.expected >> bit) & 1)
-        for row in sequence.rows_raised(cycle):
-            table[f"xdut.wl{row}"][(time >= edge + 1) & (time <= edge + 4)] = VDD
-        for pair in range(sequence.PAIRS):
-            table[f"xdut.ctrl{pair}"][time >= edge - sequence.INPUT_LEAD_NS + 1] = VDD * cycle.link
-    return table
-
-
-def write_table(path, table):
-    names = ["time", *[name for name in table if name != "time"]]
-    header = " ".join(name if name == "time" else f"v({name})" for name in names)
-    numpy.savetxt(path, numpy.column_stack([table[name] for name in names]), header=header, comments="")
-
-
 def late_bits(cycles):
     """Bits that a read moves from the word before it, every one of which is wrong when the sample comes early."""
     late, held = 0, 0
@@ -202,7 +176,7 @@ def late_bits(cycles):
 def test_macro_bench_is_judged_at_five_ns(tmp_path, monkeypatch, capsys, q_delay_ns, passes):
     print(f"outputs settling {q_delay_ns} ns after the edge")
     cycles = sequence.macro_sequence()
-    write_table(tmp_path / "macro.txt", settled_table(cycles, q_delay_ns))
+    write_table(tmp_path / "macro.txt", ideal(cycles, q_delay_ns))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     pattern_check.main(["macro"])
@@ -213,7 +187,7 @@ def test_macro_bench_is_judged_at_five_ns(tmp_path, monkeypatch, capsys, q_delay
 
 def test_macro_delay_is_its_own():
     cycles = sequence.macro_sequence()
-    table = settled_table(cycles, 6.0)
+    table = ideal(cycles, 6.0)
     assert sequence.sample_delay_ns("macro") == 5.0
     assert sequence.sample_delay_ns("pattern") == sequence.SAMPLE_DELAY_NS == 15.0
     assert pattern_check.check(table, cycles, VDD).data == 0
