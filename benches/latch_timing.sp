@@ -1,5 +1,7 @@
 purl-pair input latch setup and hold
 
+* The schematic latches' setup and hold. Only the latched data lines and WEN carry their drawn
+* wiring; the other latched lines carry their gates alone, so the drawn macro needs more setup.
 .include build/benches/drawn_loads.spice
 
 * supplies, macro apart from the bench cells

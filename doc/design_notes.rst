@@ -134,7 +134,7 @@ Array contents by initial conditions
 Wire loads
 ----------
 
-The first schematics carried estimated wire loads as plain capacitors, one subcircuit for each kind of line, so that a drawn block could drop its own. They were 2 to 3 times lighter than the drawn wiring (each wordline 12 fF against 27.5, SAE 23 against 63, PRE_N 21 against 54, and nothing on the latched inputs and WLEN, which carry 21 to 51 fF), and the ``power`` bench gave 176.5 uW with them against 311.2 uW on the whole extracted macro. They are gone. The ``pattern``, ``read``, ``power`` and ``macro`` benches and the model's control and transistor runs hold the whole extracted macro, and the model's column run the extracted bit tile. The block benches that hold only part of the macro (``write``, ``latch_timing``, ``periphery``) take each line's drawn wiring from the extracted macro, less the one slice that they hold, as a capacitor: ``make`` extracts the macro and the slice (``signoff extract``) and ``measure/drawn_loads.py`` writes the values, so they follow the layout. The kit has no wire capacitor, and its MIM capacitor is not a model of a wire.
+The first schematics carried estimated wire loads as plain capacitors, one subcircuit for each kind of line, so that a drawn block could drop its own. They were 2 to 3 times lighter than the drawn wiring (each wordline 12 fF against 27.5, SAE 23 against 63, PRE_N 21 against 54, and nothing on the latched inputs and WLEN, which carry 21 to 51 fF), and the ``power`` bench gave 176.5 uW with them against 311.2 uW on the whole extracted macro. They are gone. The ``pattern``, ``read``, ``power`` and ``macro`` benches and the model's control and transistor runs hold the whole extracted macro, and the model's column run the extracted bit tile. The block benches ``write`` and ``periphery``, which hold only part of the macro, take each line's drawn wiring from the extracted macro, less the one slice that they hold, as a capacitor, and ``latch_timing`` takes it on the latched data lines and WEN only: ``make`` extracts the macro and the slice (``signoff extract``) and ``measure/drawn_loads.py`` writes the values, so they follow the layout. The kit has no wire capacitor, and its MIM capacitor is not a model of a wire.
 
    With these loads the ``write`` bench gave 24.5% and 45.4% at fs_hot (30 samples, before the timing change below), against 22.4% and 44.6% with the estimates. The model's control run on the extracted macro at tt put the wordline 0.97 ns and SAE 2.02 ns after CLK, and the model came within 11.3% of the transistors' 2.654 ns access at tt (hand run).
 
@@ -456,7 +456,7 @@ Real-number model
 
 ``model/purl_pair_model.sv`` is the macro as an architect budgets it. A read raises its wordline ``WORDLINE_NS`` after the clock edge. The bitline split then grows as the cell current over the bitline capacitance and stops at the supply. At ``SENSE_ENABLE_NS`` the latch resolves if the split exceeds the offset, and Q follows after ``OUTPUT_RISE_NS`` or ``OUTPUT_FALL_NS`` plus ``REGENERATION_NS`` times ln(VDD / split). A dependable read uses the linked pair's current and the control path's dependable timing. The model marks both cells of a pair column unknown when LINK is high over unequal rows, or when a write raises both wordlines over unequal rows in the half-selected column, and it loses the whole array when an input moves inside the latch window.
 
-The ``model`` bench takes every parameter at the corner from three block runs (``benches/model/``). The control run is the whole extracted macro, with every cell at 1 by initial conditions, through a normal read, a cycle that raises PAIR and LINK and a dependable read. The column run is one bit of the word, the extracted bit tile with its output latch, with the other seven bits' drawn wiring on each line (the extracted macro's less the tile's own) and their gates as capacitors, and its wordline and sense enable moved until they follow each other as in the control run. The cell run gives the current of one cell into a bitline held at the supply, and with the first slope of the split it gives the bitline capacitance. The cell current of the model is the mean over the window from wordline to sense enable, because the access device leaves saturation as the bitline falls. The bench also runs the ``offset`` deck at ten fixed seeds with the kit's mismatch models and senses at the larger magnitude of mean plus or minus three sigma, and it runs the ``latch_timing`` deck for the input latches' setup and hold, so the offset and the latch window are the corner's too. At tt the offset is 24.4 mV and the window 0.192 ns of setup and -0.047 ns of hold; across the five locked corners the offset runs from 22.9 to 24.4 mV. Ten samples give the sigma to about a quarter, and the seeds are the bench's own, apart from signoff's 30 samples of the ``sa_offset`` row. These runs add 2.1 to 3.2 CPU minutes a corner.
+The ``model`` bench takes every parameter at the corner from three block runs (``benches/model/``). The control run is the whole extracted macro, with every cell at 1 by initial conditions, through a normal read, a cycle that raises PAIR and LINK and a dependable read. The column run is one bit of the word, the extracted bit tile with its output latch, with the other seven bits' drawn wiring on each line (the extracted macro's less the tile's own) and their gates as capacitors, and its wordline and sense enable moved until they follow each other as in the control run. The cell run gives the current of one cell into a bitline held at the supply, and with the first slope of the split it gives the bitline capacitance. The cell current of the model is the mean over the window from wordline to sense enable, because the access device leaves saturation as the bitline falls. The bench also runs the ``offset`` deck at ten fixed seeds with the kit's mismatch models and senses at the larger magnitude of mean plus or minus three sigma, and it runs the ``latch_timing`` deck for the input latches' setup and hold, so the offset and the latch window are the corner's too. At tt the offset is 24.4 mV, and the window is the schematic latches', 0.307 ns of setup and -0.048 ns of hold (a hand run of the deck), narrower than the drawn macro's; across the five locked corners the offset runs from 22.9 to 24.4 mV. Ten samples give the sigma to about a quarter, and the seeds are the bench's own, apart from signoff's 30 samples of the ``sa_offset`` row. These runs add 2.1 to 3.2 CPU minutes a corner.
 
    Some values are still constants, each named in ``benches/model.py`` with its reason: the gate loads of the other seven bits that the column run adds to their drawn wiring (``OTHER_WORDLINE_GATES_FF``, ``OTHER_SAE_GATES_FF`` and ``OTHER_PRE_N_GATES_FF``, estimated from the leaves), the 0.2 ns window on which the bit is timed when the control path senses earlier than that, the ten seeds, and the 20 ns cycle. The model does not compare a write's time with the write pulse, so it cannot show a write failure; the ``write`` bench covers writes.
 
@@ -536,7 +536,7 @@ Reset could split one falling edge
 The ``sequencer`` bench (``benches/sequencer_tb.sv``) runs the sequencer around the model with a fixed seed: directed cases, random traffic with mode requests and writes held through entry and exit, and reset at every cycle of entry and of exit, early and late in the cycle. With the final sources it made 145,722 checks in 13,372 cycles, with 73 entries and 0 failures, and the model counted no latch-window violation. Twelve broken copies of the sequencer, kept outside the project, were run against it once; it caught eleven. The one it missed passes address[1] through in dependable mode, which the macro ignores anyway.
 
 Input timing
-   ``make latch-timing`` searches, at each locked corner, the setup and hold of every macro input against CLK at the pins, through the 17 input latches with the loads that they drive in the macro (schematic). An input is taken when its latch output stays within 20% of the new value's rail from 0.4 ns after the edge to the end of the high phase. The band is 20% because at ff_cold the write driver pulls the data latch output down by 0.2 V through the gate of its 4 um pulldown, which a 10% band reads as a false hold of 0.25 ns. The worst setup was 0.342 ns (A2, A3 and D at ss_cold), and the worst hold -0.031 ns (ff_cold), so an input may change as late as 0.35 ns before the rising edge and as early as the edge itself.
+   ``make latch-timing`` searches, at each locked corner, the setup and hold of every macro input against CLK at the pins, through the 17 input latches with the loads that they drive in the macro (schematic). An input is taken when its latch output stays within 20% of the new value's rail from 0.4 ns after the edge to the end of the high phase. The band is 20% because at ff_cold the write driver pulls the data latch output down by 0.2 V through the gate of its 4 um pulldown, which a 10% band reads as a false hold of 0.25 ns. The worst setup was 0.342 ns (A2, A3 and D at ss_cold), and the worst hold -0.031 ns (ff_cold), so an input of the schematic latches may change as late as 0.35 ns before the rising edge and as early as the edge itself. These are the schematic latches' figures, from the deck's first version, which carried no drawn wiring. It now carries the drawn wiring of the latched data lines and WEN and gives 0.478 ns of setup at ss_cold, but its other latched lines still carry only their gates, and the drawn macro needs more setup than either (datasheet, Timing).
 
    .. list-table::
       :header-rows: 1
@@ -561,7 +561,7 @@ Input timing
         - -0.054
 
 Flow
-   ``flow/run.py`` runs the stock OpenROAD flow on sky130_fd_sc_hd with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries, a 20 ns clock and a 5% derate early and late on cells and nets. The macro's setup of 0.35 ns and hold of -0.03 ns, each widened by 0.5 ns of clock skew, are the output delays of EN to LINK, and Q arrives at the specification's 5 ns access plus skew. The flow's own KLayout DRC runs after routing, because the router does not check the npc.2 rule next to tie cells. The fall of ``rst_n`` is a false path, since it may come at any time and only ``reset_meta`` samples it. Its rise keeps the 30% input budget and must meet the recovery and removal of the release synchroniser at the rising edge; one that misses them releases reset a cycle later. With the single reset decision the worst setup path no longer runs from ``rst_n``. It runs from ``valid``, with its 30% input budget, through a gate with nine loads into the launch register of a D pin, a half-cycle path, and leaves 0.955 ns in a hand run (1.814 ns before, from ``rst_n``). The hold slack is 0.214 ns, on the release synchroniser.
+   ``flow/run.py`` runs the stock OpenROAD flow on sky130_fd_sc_hd with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries, a 20 ns clock and a 5% derate early and late on cells and nets. The schematic input latches' setup of 0.48 ns and hold of -0.02 ns, each widened by 0.5 ns of clock skew, are the output delays of EN to LINK (the drawn macro needs more setup; datasheet, Timing), and Q arrives at the specification's 5 ns access plus skew. The flow's own KLayout DRC runs after routing, because the router does not check the npc.2 rule next to tie cells. The fall of ``rst_n`` is a false path, since it may come at any time and only ``reset_meta`` samples it. Its rise keeps the 30% input budget and must meet the recovery and removal of the release synchroniser at the rising edge; one that misses them releases reset a cycle later. With the single reset decision the worst setup path no longer runs from ``rst_n``. It runs from ``valid``, with its 30% input budget, through a gate with nine loads into the launch register of a D pin, a half-cycle path, and leaves 0.955 ns in a hand run (1.814 ns before, from ``rst_n``). The hold slack is 0.214 ns, on the release synchroniser.
 
 Pattern through the sequencer
 -----------------------------

@@ -273,3 +273,8 @@ The drawn macro was read with its extraction, its benches and a random workload 
      - high
      - The energy bench splits the extracted macro's supply by block and its wiring by net group, and each change was held to the per-part budget for the drawn macro (168 uW). The timing block came down by 8.8 uW only, because the drawn timing row loads each internal node with 10 to 16 fF, and a chain of minimum stages sized without that wiring gave 5.02 ns of access at ss_cold on the extracted macro.
      - The ``energy`` bench's tables against the budget in the design notes, and the ``power`` row.
+   * - D8
+     - The datasheet gave the schematic latches' input setup as the drawn macro's, whose heavier latched lines need more.
+     - medium
+     - Figures headed as the schematic latches'; inputs come from the sequencer.
+     - Hand runs with each latched line's drawn wiring (datasheet, Timing).

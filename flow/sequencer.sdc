@@ -10,8 +10,9 @@ create_clock -name clk -period $period [get_ports clk]
 # macro-side budget is widened by it.
 set clock_skew 0.5
 
-# input latch setup and hold at the pins, the worst over the locked corners rounded up
-# (bench latch_timing, schematic latches with the drawn wiring of the macro's lines)
+# input latch setup and hold at the pins, the worst over the locked corners rounded up. These are
+# the schematic latches' figures (bench latch_timing, drawn wiring on the latched data lines and WEN
+# only); the drawn macro's latched lines carry more wiring, and it needs more setup than 0.48 ns
 set macro_setup 0.48
 set macro_hold -0.02
 

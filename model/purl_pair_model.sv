@@ -20,7 +20,8 @@ module purl_pair_model #(
     parameter real OUTPUT_FALL_NS = 0.30,
     parameter real REGENERATION_NS = 0.05,
 
-    // input latch window around the clock rise, the worst of the latch_timing runs rounded up
+    // input latch window around the clock rise: the schematic latches' worst setup of the first
+    // latch_timing runs rounded up, narrower than the drawn macro's window
     parameter real SETUP_NS = 0.35,
     parameter real HOLD_NS = 0.05
 ) (

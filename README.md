@@ -24,7 +24,7 @@ The pins, the modes and the controller port of the mode sequencer are described 
 
 ## Results
 
-The macro is drawn whole in Magic, tile by tile, and every bench of `signoff/purl_pair.toml` that holds it runs the whole drawn macro, extracted with capacitance (the `pattern`, `read`, `power` and `macro` benches, and the model's control and transistor runs). The model's column run holds the extracted bit tile, and the block benches that hold only part of the macro (`write`, `latch_timing`) take each line's drawn wiring from the extracted macro. No estimated wire load is left. The column slice (16 cells, precharge and equalizer, mux leg, write driver and sense amplifier) keeps its own configuration, `signoff/column_slice.toml`.
+The macro is drawn whole in Magic, tile by tile, and every bench of `signoff/purl_pair.toml` that holds it runs the whole drawn macro, extracted with capacitance (the `pattern`, `read`, `power` and `macro` benches, and the model's control and transistor runs). The model's column run holds the extracted bit tile, and the `write` bench, which holds only part of the macro, takes each line's drawn wiring from the extracted macro. The `latch_timing` deck holds the schematic input latches and carries drawn wiring on the latched data lines and WEN only: its other latched lines carry their gates alone and PRE_N, SEL and SAE fixed capacitors, so its setup and hold are the schematic latches' and not the drawn macro's. The column slice (16 cells, precharge and equalizer, mux leg, write driver and sense amplifier) keeps its own configuration, `signoff/column_slice.toml`.
 
 The macro measures 93.465 by 160.73 um (15,023 um2, 58.7 um2 a bit, against 17.4 to 24.8 um2 a bit for the kit's OpenRAM macros sky130_sram_1kbyte_1rw1r_32x256_8, _8x1024_8 and sky130_sram_2kbyte_1rw1r_32x512_8, which hold 32 to 64 times as many bits). Each tile is drawn by its own Magic script under `layout/`: the bit tile (the slice and an odd column, 9.2 by 87.55 um), the row periphery (the predecoder and a wordline driver at each pair's 7.5 um), the control block (timing and the 17 input latches) and the output latch row; `layout/purl_pair.tcl` places them, straps WL and CTRL across the array on metal3 with a via stack to every cell's pad, puts the signal pins on metal3 at the bottom edge and VDD and VSS on metal4 straps over the full height, and writes the GDS and the abstract LEF under `build/layout/`. `signoff/macro.toml` checks the macro and every tile (zero DRC errors in both decks, LVS match, the LEF) and runs the `macro` bench on the extracted macro at tt: 29 cycles that write a 0 and a 1 into every column in each mode, raise all 16 wordlines, read row B alone after the dependable writes and judge Q 5 ns after each edge. A strap joined to its neighbour's via stack in the top script is caught by LVS.
 
@@ -52,7 +52,7 @@ Power is the open row. The estimated wire loads that the earlier sign-off used w
 
 The sign-off run caught the bitcell with its pulldown and access widths swapped (`read_snm_normal_sf_hot`), the sequencer raising LINK with the last copy write (`sequencer_bench`), the sense-amplifier latch nfet narrowed in the slice's layout (LVS in column_slice) and the wordline strap joined to its neighbour's via stack (LVS in macro). It did not catch the sense enable taken ahead of the wordline enable, because that slip was made in the timing schematic alone while the model's control run now holds the drawn macro. The slip is now made in the drawn timing row too, and the fault builds the layout again. In a hand run of the patched copy (model bench at tt) the model's split fell to 0 mV against the 100 mV of `model_split`, and the transistor read returned wrong words.
 
-Runs outside CI are make targets, recorded in `doc/design_notes.rst`: `make energy` (power by block and wiring charge by net group on the extracted macro at tt), `make -j2 workload` (a fixed-seed random workload through the sequencer on the extracted macro at tt and ss_cold, with the quiet-cell check; 0 errors in 117 reads at both), `make -j2 read-rc` (the read at ss_cold with the macro's resistance extracted: 4.58 ns against 4.03 ns with capacitance only, before the power changes), `make -j5 crossings`, `make sweep-cell`, `make half-select`, `make -j5 march` and `make -j3 latch-timing` (input setup and hold at every locked corner with the drawn line loads; at most 0.478 ns and -0.029 ns).
+Runs outside CI are make targets, recorded in `doc/design_notes.rst`: `make energy` (power by block and wiring charge by net group on the extracted macro at tt), `make -j2 workload` (a fixed-seed random workload through the sequencer on the extracted macro at tt and ss_cold, with the quiet-cell check; 0 errors in 117 reads at both), `make -j2 read-rc` (the read at ss_cold with the macro's resistance extracted: 4.58 ns against 4.03 ns with capacitance only, before the power changes), `make -j5 crossings`, `make sweep-cell`, `make half-select`, `make -j5 march` and `make -j3 latch-timing` (the schematic input latches' setup and hold at every locked corner; at most 0.478 ns and -0.029 ns, which the drawn macro does not meet, as the datasheet's Timing section says).
 
 The largest time step of every macro bench is bounded: 0.2 ns in the pattern and workload, 0.1 ns elsewhere. With it free, quiet cells of the extracted macro changed state within one long step. Against 0.1 ns, the pattern at 0.2 ns gave the same errors, Q samples and cell states at tt and ss_cold, but wordline pulse widths moved by up to 6% at ss_cold, so the pattern judges function and not timing, and the 0.1 ns of the timing benches has not been checked against a smaller step. The bounded step costs 1.39 times the free step's CPU time in the pattern.
 

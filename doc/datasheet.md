@@ -54,7 +54,7 @@ rst_n may fall at any time. One falling-edge flop samples the fall, and a second
 
 All timing is at 50 MHz (20 ns cycle), with the reference edge the 50% point of CLK at the pin.
 
-| Corner | Process, supply, temperature | Read access (ns) | Input setup (ns) | Input hold (ns) |
+| Corner | Process, supply, temperature | Read access (ns) | Input setup, schematic latches (ns) | Input hold, schematic latches (ns) |
 |---|---|---|---|---|
 | tt | tt, 1.80 V, 27 C | 2.84 | 0.307 | -0.048 |
 | ss_cold | ss, 1.62 V, -40 C | 4.30 | 0.478 | -0.039 |
@@ -62,7 +62,7 @@ All timing is at 50 MHz (20 ns cycle), with the reference edge the 50% point of 
 | ff_cold | ff, 1.98 V, -40 C | 2.05 | 0.224 | -0.029 |
 | sf_hot | sf, 1.62 V, 125 C | 3.45 | 0.377 | -0.037 |
 
-Read access runs from the clock edge to the last crossing of half supply by any bit of Q before the next edge, the worst of three reads that toggle every bit, from the `read` bench on the extracted macro in the sign-off run. A read counts only if Q holds the expected word at the next rising edge, so a glitch that ends on the wrong word fails it. The specification bounds it at 5 ns at the slow corner. Setup and hold are the worst over all 17 inputs and both data edges, from `make latch-timing` on the schematic latches and timing block with the drawn wiring of the macro's lines: an input must be stable from 0.48 ns before the rising edge to the edge itself at every corner. The sequencer gives half a cycle on each side. The cycle is 20 ns in every bench, and no shorter cycle has been run.
+Read access runs from the clock edge to the last crossing of half supply by any bit of Q before the next edge, the worst of three reads that toggle every bit, from the `read` bench on the extracted macro in the sign-off run. A read counts only if Q holds the expected word at the next rising edge, so a glitch that ends on the wrong word fails it. The specification bounds it at 5 ns at the slow corner. Setup and hold are the schematic latches' figures, not the drawn macro's: the worst over all 17 inputs and both data edges from `make latch-timing`, whose deck holds the schematic input latches and timing block with the drawn wiring on the latched data lines and WEN alone. There the latched EN, WE, A, PAIR and LINK lines carry only their gates, and PRE_N, SEL and SAE fixed capacitors. In the extracted macro those latched lines carry 19.8 to 53.9 fF of wiring (WE the most), and the input latch's keeper takes its feedback from that line, so the drawn macro needs more setup than the table gives. With that wiring added to a copy of the deck as grounded capacitors, hand runs gave 0.517 ns of setup at tt and 0.977 ns at ss_cold, on WE. That copy still leaves out the coupling between neighbouring latched lines, so its figures are not the drawn macro's either, and the drawn macro's setup and hold have not been measured. Drive the inputs from the sequencer, which launches them on the falling edge, half a cycle before the rising edge that latches them, and holds them half a cycle after it. The cycle is 20 ns in every bench, and no shorter cycle has been run.
 
 ## Power
 
@@ -115,7 +115,7 @@ The locked corners are tt (1.8 V, 27 C), ss at 1.62 V and both -40 and 125 C, ff
 
 ## The model
 
-`model/purl_pair_model.sv` is a real-number SystemVerilog model of the macro for timing budgets and logic benches. A read raises its wordline after `WORDLINE_NS`, the bitline split grows as the cell current over the bitline capacitance and stops at the supply, the latch resolves at `SENSE_ENABLE_NS` if the split exceeds the offset, and Q follows after the output delay of its edge plus a regeneration term. The model marks both cells of a pair column unknown when LINK is high over unequal rows or a write raises both wordlines over them, and loses every word when an input moves inside the latch window. The `model` bench takes every parameter at the corner from block runs (the control path in the whole extracted macro, one extracted bit tile with the other bits' drawn wiring) and compares the model's read access with the macro's. In hand runs at the five locked corners the model's access came within 8.6% (ss_cold) to 12.2% (ff_cold) of the transistors'; the sign-off run gave the same figures at tt, sf_hot and ff_cold, and no figure at ss_cold and ss_hot, where the column run's sense enable was then too short for the latch. Its split at sense enable was 1586.9 mV at tt. The `model` bench also runs ten fixed-seed mismatch samples of the sense amplifier and senses at the offset's mean plus three sigma (22.9 to 24.4 mV across the locked corners), and it takes the latch window from the `latch_timing` deck at the corner. A few values are constants, each named in `benches/model.py` with its reason: the gate loads of the other seven bits in the column run, estimated from the leaves; the 0.2 ns window on which the bit is timed when the control path senses earlier; the ten offset seeds; and the 20 ns cycle. The logic benches run the model with its default offset of 40 mV and window of 0.35 and 0.05 ns. The model does not time writes against the write pulse, so it cannot show a write failure. `make -j5 march`, a hand run outside CI, is a check of addressing and modes on the model, not evidence at the corner, since the model's splits stay far above its offset: March C- over every word in both modes and two backgrounds with unequal rows A and B through entry and exit gave 0 failures at all five corners' parameters, and its directed checks of the link and pair-write rules passed.
+`model/purl_pair_model.sv` is a real-number SystemVerilog model of the macro for timing budgets and logic benches. A read raises its wordline after `WORDLINE_NS`, the bitline split grows as the cell current over the bitline capacitance and stops at the supply, the latch resolves at `SENSE_ENABLE_NS` if the split exceeds the offset, and Q follows after the output delay of its edge plus a regeneration term. The model marks both cells of a pair column unknown when LINK is high over unequal rows or a write raises both wordlines over them, and loses every word when an input moves inside the latch window. The `model` bench takes every parameter at the corner from block runs (the control path in the whole extracted macro, one extracted bit tile with the other bits' drawn wiring) and compares the model's read access with the macro's. In hand runs at the five locked corners the model's access came within 8.6% (ss_cold) to 12.2% (ff_cold) of the transistors'; the sign-off run gave the same figures at tt, sf_hot and ff_cold, and no figure at ss_cold and ss_hot, where the column run's sense enable was then too short for the latch. Its split at sense enable was 1586.9 mV at tt. The `model` bench also runs ten fixed-seed mismatch samples of the sense amplifier and senses at the offset's mean plus three sigma (22.9 to 24.4 mV across the locked corners), and it takes the latch window from the `latch_timing` deck at the corner, which is the schematic latches' window and narrower than the drawn macro's (see Timing). A few values are constants, each named in `benches/model.py` with its reason: the gate loads of the other seven bits in the column run, estimated from the leaves; the 0.2 ns window on which the bit is timed when the control path senses earlier; the ten offset seeds; and the 20 ns cycle. The logic benches run the model with its default offset of 40 mV and window of 0.35 and 0.05 ns. The model does not time writes against the write pulse, so it cannot show a write failure. `make -j5 march`, a hand run outside CI, is a check of addressing and modes on the model, not evidence at the corner, since the model's splits stay far above its offset: March C- over every word in both modes and two backgrounds with unequal rows A and B through entry and exit gave 0 failures at all five corners' parameters, and its directed checks of the link and pair-write rules passed.
 
 ## Layout
 
