@@ -193,7 +193,7 @@ build/march/%.txt: all
 	  && head -1 $(@D)/$*.log > $@ \
 	  || echo "march $*: failed, see $(@D)/$*.log" > $@
 
-# the schematic input latches' setup and hold at the locked corners, outside CI (make -j3 latch-timing runs
+# input latch setup and hold at the locked corners, outside CI (make -j3 latch-timing runs
 # three corners side by side); a failed run stops the target
 latch-timing: $(LOCKED_CORNERS:%=build/latch_timing/%.txt)
 	@for file in $^; do echo "$$file:"; grep -E '^(setup_ns|hold_ns) = ' $$file; done

@@ -130,7 +130,7 @@ def offset_samples(folder):
 
 
 def latch_window(folder):
-    """Setup and hold of the worst input latch, the schematic latches' (narrower than the drawn macro's)."""
+    """Setup and hold of the worst input latch."""
     return model_fit.printed(spice(folder, "latch_timing", bench_deck("latch_timing")), ["setup_ns", "hold_ns"])
 
 

@@ -24,7 +24,7 @@ The pins, the modes and the controller port of the mode sequencer are described 
 
 ## Results
 
-The macro is drawn whole in Magic, tile by tile, and every bench of `signoff/purl_pair.toml` that holds it runs the whole drawn macro, extracted with capacitance (the `pattern`, `read`, `power` and `macro` benches, and the model's control and transistor runs). The model's column run holds the extracted bit tile, and the `write` bench, which holds only part of the macro, takes each line's drawn wiring from the extracted macro. The `latch_timing` deck holds the schematic input latches and carries drawn wiring on the latched data lines and WEN only: its other latched lines carry their gates alone and PRE_N, SEL and SAE fixed capacitors, so its setup and hold are the schematic latches' and not the drawn macro's. The column slice (16 cells, precharge and equalizer, mux leg, write driver and sense amplifier) keeps its own configuration, `signoff/column_slice.toml`.
+The macro is drawn whole in Magic, tile by tile, and every bench of `signoff/purl_pair.toml` that holds it runs the whole drawn macro, extracted with capacitance (the `pattern`, `read`, `power` and `macro` benches, and the model's control and transistor runs). The model's column run holds the extracted bit tile, and the `write` bench, which holds only part of the macro, takes each line's drawn wiring from the extracted macro. The `latch_timing` deck carries drawn wiring on the latched data lines and WEN only, so its setup and hold are the schematic input latches' and not the drawn macro's (datasheet, Timing). The column slice (16 cells, precharge and equalizer, mux leg, write driver and sense amplifier) keeps its own configuration, `signoff/column_slice.toml`.
 
 The macro measures 93.465 by 160.73 um (15,023 um2, 58.7 um2 a bit, against 17.4 to 24.8 um2 a bit for the kit's OpenRAM macros sky130_sram_1kbyte_1rw1r_32x256_8, _8x1024_8 and sky130_sram_2kbyte_1rw1r_32x512_8, which hold 32 to 64 times as many bits). Each tile is drawn by its own Magic script under `layout/`: the bit tile (the slice and an odd column, 9.2 by 87.55 um), the row periphery (the predecoder and a wordline driver at each pair's 7.5 um), the control block (timing and the 17 input latches) and the output latch row; `layout/purl_pair.tcl` places them, straps WL and CTRL across the array on metal3 with a via stack to every cell's pad, puts the signal pins on metal3 at the bottom edge and VDD and VSS on metal4 straps over the full height, and writes the GDS and the abstract LEF under `build/layout/`. `signoff/macro.toml` checks the macro and every tile (zero DRC errors in both decks, LVS match, the LEF) and runs the `macro` bench on the extracted macro at tt: 29 cycles that write a 0 and a 1 into every column in each mode, raise all 16 wordlines, read row B alone after the dependable writes and judge Q 5 ns after each edge. A strap joined to its neighbour's via stack in the top script is caught by LVS.
 
