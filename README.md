@@ -28,7 +28,7 @@ The macro is drawn whole in Magic, tile by tile, and every bench of `signoff/pur
 
 The macro measures 93.465 by 160.73 um (15,023 um2, 58.7 um2 a bit, against 17.4 to 24.8 um2 a bit for the kit's OpenRAM macros sky130_sram_1kbyte_1rw1r_32x256_8, _8x1024_8 and sky130_sram_2kbyte_1rw1r_32x512_8, which hold 32 to 64 times as many bits). Each tile is drawn by its own Magic script under `layout/`: the bit tile (the slice and an odd column, 9.2 by 87.55 um), the row periphery (the predecoder and a wordline driver at each pair's 7.5 um), the control block (timing and the 17 input latches) and the output latch row; `layout/purl_pair.tcl` places them, straps WL and CTRL across the array on metal3 with a via stack to every cell's pad, puts the signal pins on metal3 at the bottom edge and VDD and VSS on metal4 straps over the full height, and writes the GDS and the abstract LEF under `build/layout/`. `signoff/macro.toml` checks the macro and every tile (zero DRC errors in both decks, LVS match, the LEF) and runs the `macro` bench on the extracted macro at tt: 29 cycles that write a 0 and a 1 into every column in each mode, raise all 16 wordlines, read row B alone after the dependable writes and judge Q 5 ns after each edge. A strap joined to its neighbour's via stack in the top script is caught by LVS.
 
-The figures below come from the fresh-clone `.ci/run` of commit 3017d73 (fixed seeds, 30 mismatch samples where a row asks for them), with the whole extracted macro in every macro bench. It ended in SIGNOFF PASS for column_slice and macro and in SIGNOFF FAIL for purl_pair. Besides the power row, which stands in the pending list, the model bench gave no figure at ss_cold and ss_hot, and the sense enable slip was not caught (below). Two changes followed that run, and the whole CI has not been run again since: the model's column run holds its sense enable 1 ns longer, because at ss_cold and ss_hot its output latch had no time to resolve, and the slip is planted in the layout too. Hand runs of the model bench with it (`signoff sim signoff/purl_pair.toml model`) at the five locked corners gave the model's access within 8.6% (ss_cold) to 12.2% (ff_cold) of the transistors', and at tt and sf_hot the same figures as the sign-off run.
+The figures below come from the fresh-clone `.ci/run` of commit 129734e (fixed seeds, 30 mismatch samples where a row asks for them), with the whole extracted macro in every macro bench. It ended in SIGNOFF PASS for column_slice and macro and in SIGNOFF OPEN for purl_pair, whose only open row is power, which stands in the pending list; all three planted faults of purl_pair were caught.
 
 | Row | Limit | Result | Worst corner | Source |
 |---|---|---|---|---|
@@ -40,8 +40,8 @@ The figures below come from the fresh-clone `.ci/run` of commit 3017d73 (fixed s
 | Normal-mode read SNM, mean minus three sigma | at least 50 mV | 108.9 mV | sf_hot | schematic |
 | Dependable-mode read SNM, mean minus three sigma | at least 1.25 times normal | 1.39 times normal (344.6 mV) | ss_cold | schematic |
 | Supply where read SNM reaches zero (stretch) | gain aim 0.1 V | 0.454 V normal, 0.431 V dependable; the aim is not met | ss_cold | schematic |
-| Model access against the transistors (`model_agreement`) | within 15% | 12.2% (8.6% at the least); ss_cold and ss_hot from the hand runs above | ff_cold | model and extracted macro |
-| Model split at sense enable (`model_split`, project row) | at least 100 mV | 1586.9 mV | tt | model |
+| Model access against the transistors (`model_agreement`) | within 15% | 12.2% (8.6% at the least) | ff_cold | model and extracted macro |
+| Model split at sense enable (`model_split`, project row) | at least 100 mV | 1585.9 mV | tt | model |
 | Sequencer bench and reset test, with reset at every phase of a falling edge | 0 failures, 0 unknown outputs | 0 and 0 | | logic, Icarus |
 | Sequencer flow on sky130_fd_sc_hd, slow and fast, 5% derate | 0 violations, no negative slack | 0 violations, setup slack 0.955 ns, hold slack 0.214 ns | | OpenROAD |
 | Normal-mode write, wordline rise to flip as a share of the pulse, mean plus three sigma (`write_margin_normal`, project row) | at most 70% | 22.8% | fs_hot | extracted slice, schematic control path with the drawn line loads |
@@ -50,13 +50,13 @@ The figures below come from the fresh-clone `.ci/run` of commit 3017d73 (fixed s
 
 Power is the open row. The estimated wire loads that the earlier sign-off used were 2 to 3 times lighter than the drawn wiring, and the drawn macro drew 311.2 uW. The `energy` bench (`make energy`) splits the extracted macro's supply by block and its wiring by net group, and three changes brought it to 291.9 uW: the timing block's write-stop and sense delays switch only in their own mode, the output latch no longer fights its own keeper, and the input latches carry less clock wiring. The timing row's own wiring holds the read wordline up about 0.8 ns at tt, so every bitline of the selected row swings by 1.5 V or more in each read, and the precharge that recharges them takes 87 uW. A compact timing row and the input latches beside what they drive are the next steps; `signoff/pending` gives the row with its figure, and the design notes give the tables and every attempt.
 
-The sign-off run caught the bitcell with its pulldown and access widths swapped (`read_snm_normal_sf_hot`), the sequencer raising LINK with the last copy write (`sequencer_bench`), the sense-amplifier latch nfet narrowed in the slice's layout (LVS in column_slice) and the wordline strap joined to its neighbour's via stack (LVS in macro). It did not catch the sense enable taken ahead of the wordline enable, because that slip was made in the timing schematic alone while the model's control run now holds the drawn macro. The slip is now made in the drawn timing row too, and the fault builds the layout again. In a hand run of the patched copy (model bench at tt) the model's split fell to 0 mV against the 100 mV of `model_split`, and the transistor read returned wrong words.
+The sign-off run caught the bitcell with its pulldown and access widths swapped (`read_snm_normal_sf_hot`), the sequencer raising LINK with the last copy write (`sequencer_bench`), the sense-amplifier latch nfet narrowed in the slice's layout (LVS in column_slice) and the wordline strap joined to its neighbour's via stack (LVS in macro), and the sense enable taken ahead of the wordline enable (`model_split`). That slip is made in the timing schematic and in the drawn timing row, and the fault builds the layout again, since the model's control run holds the drawn macro; the fresh-clone run of 3017d73, which patched the schematic alone, did not catch it. In a hand run of the patched copy (model bench at tt) the model's split fell to 0 mV against the 100 mV of `model_split`, and the transistor read returned wrong words.
 
 Runs outside CI are make targets, recorded in `doc/design_notes.rst`: `make energy` (power by block and wiring charge by net group on the extracted macro at tt), `make -j2 workload` (a fixed-seed random workload through the sequencer on the extracted macro at tt and ss_cold, with the quiet-cell check; 0 errors in 117 reads at both), `make -j2 read-rc` (the read at ss_cold with the macro's resistance extracted: 4.58 ns against 4.03 ns with capacitance only, before the power changes), `make -j5 crossings`, `make sweep-cell`, `make half-select`, `make -j5 march` and `make -j3 latch-timing` (the schematic input latches' setup and hold at every locked corner; at most 0.478 ns and -0.029 ns, which the drawn macro does not meet, as the datasheet's Timing section says).
 
 The largest time step of every macro bench is bounded: 0.2 ns in the pattern and workload, 0.1 ns elsewhere. With it free, quiet cells of the extracted macro changed state within one long step. Against 0.1 ns, the pattern at 0.2 ns gave the same errors, Q samples and cell states at tt and ss_cold, but wordline pulse widths moved by up to 6% at ss_cold, so the pattern judges function and not timing, and the 0.1 ns of the timing benches has not been checked against a smaller step. The bounded step costs 1.39 times the free step's CPU time in the pattern.
 
-The whole `.ci/run` on a fresh clone of commit 3017d73, under `/usr/bin/time -v` with an empty HOME, took 54 minutes 59 seconds of wall time on 8 cores and 233 CPU minutes (13,820 s user, 169 s system), with a largest resident size of 2.49 GB. It ended with exit status 2, because purl_pair failed on the two model runs and the fault mended since. By the times of their run folders the benches took, in minutes: pattern 149 (24 to 39 a corner), model 29 (five corners, two of them stopped early; a whole run is 7 to 12), offset 11.7, read 11.4, vmin 10.7, the purl_pair faults 7.5, the `macro` bench 7.5 at tt, write 6.0, slice 4.2, snm 3.1, power 2.8 and flow 1.7. The longest single run, the pattern at ff_cold, took 39 of its 100 minutes, and the model's longest 12 of its 50, so every bench stays within half its limit. The figure passes the project's cap of 220 CPU minutes by the bounded step's cost alone: the pattern took 81 CPU minutes with the free step on the extracted slice, and 149 now with the 0.2 ns step on the extracted macro,. The architecture's order of runs that leave CI names none that exists yet, and no row of the specification leaves it. With the model's two slow corners and the fault's layout rebuild the next run will take about 25 CPU minutes more, about 260 in all, which on a machine of 2 cores would pass 120 minutes of wall time; this figure depends on the machine, and the pattern's step is not loosened to meet it.
+The whole `.ci/run` on a fresh clone of commit 129734e, under `/usr/bin/time -v` with an empty HOME, took 70 minutes 16 seconds of wall time on 8 cores and 310 CPU minutes (18,339 s user, 231 s system), with a largest resident size of 2.49 GB, and ended with exit status 0. By the times of their run folders the purl_pair benches took, in minutes: pattern 188 (its ff_cold run 49.6), model 41.3 (five corners, its ff_cold run 14.1), read 17.8, vmin 11.6, offset 10.1, the purl_pair faults 8.6, write 6.8, power 3.8, snm 3.6 and flow 1.6. The longest single runs, the pattern at ff_cold and the model at ff_cold, took 49.6 of 100 and 14.1 of 50 minutes, so every bench stays within half its limit. The run is over the project's cap of 220 CPU minutes, and on a machine of 2 cores it would pass 120 minutes of wall time: the pattern took 81 CPU minutes with the free step on the extracted slice, 149 in the fresh-clone run of 3017d73 and 188 here with the 0.2 ns step on the extracted macro. The CI time is not brought within the cap by this change, and the pattern's step is not loosened to meet it. The architecture's order of runs that leave CI names none that exists yet, and no row of the specification leaves it.
 
 ![Butterflies of one cell at tt, from the snm bench](doc/figures/butterfly_tt.png)
 

@@ -92,7 +92,7 @@ The sense amplifier's input offset, mean plus and minus three sigma of 30 sample
 
 ## Corners and results
 
-All results below come from the sign-off run of `.ci/run` on a fresh clone, which ended in SIGNOFF PASS for `column_slice` and `macro` and in SIGNOFF FAIL for `purl_pair`: the power row is missed and pending, and the model gave no figure at ss_cold and ss_hot until its column run was mended, after which hand runs gave the figures below.
+All results below come from the sign-off run of `.ci/run` on a fresh clone, of commit 129734e, which ended in SIGNOFF PASS for `column_slice` and `macro` and in SIGNOFF OPEN for `purl_pair`: the power row is missed and pending.
 
 | Row | Limit | Result | Worst corner | Source |
 |---|---|---|---|---|
@@ -104,7 +104,7 @@ All results below come from the sign-off run of `.ci/run` on a fresh clone, whic
 | Normal-mode read SNM, mean minus three sigma | at least 50 mV | 108.9 mV | sf_hot | schematic |
 | Dependable-mode read SNM, mean minus three sigma | at least 1.25 times normal | 1.39 times (344.6 mV) | ss_cold | schematic |
 | Model access against transistors | within 15% | 12.2% | ff_cold | model and extracted macro |
-| Model split at sense enable, tt | at least 100 mV | 1586.9 mV | tt | model |
+| Model split at sense enable, tt | at least 100 mV | 1585.9 mV | tt | model |
 | Sequencer bench, reset test | 0 failures, 0 unknown outputs | 0 and 0 | one run | logic, Icarus |
 | Sequencer flow, sky130_fd_sc_hd | 0 violations, no negative slack | 0 violations, setup 0.955 ns, hold 0.214 ns | slow and fast together | OpenROAD |
 | Normal-mode write, share of the wordline pulse, mean plus three sigma (project row) | at most 70% | 22.8% | fs_hot | extracted slice, schematic control path with drawn line loads |
@@ -115,7 +115,7 @@ The locked corners are tt (1.8 V, 27 C), ss at 1.62 V and both -40 and 125 C, ff
 
 ## The model
 
-`model/purl_pair_model.sv` is a real-number SystemVerilog model of the macro for timing budgets and logic benches. A read raises its wordline after `WORDLINE_NS`, the bitline split grows as the cell current over the bitline capacitance and stops at the supply, the latch resolves at `SENSE_ENABLE_NS` if the split exceeds the offset, and Q follows after the output delay of its edge plus a regeneration term. The model marks both cells of a pair column unknown when LINK is high over unequal rows or a write raises both wordlines over them, and loses every word when an input moves inside the latch window. The `model` bench takes every parameter at the corner from block runs (the control path in the whole extracted macro, one extracted bit tile with the other bits' drawn wiring) and compares the model's read access with the macro's. In hand runs at the five locked corners the model's access came within 8.6% (ss_cold) to 12.2% (ff_cold) of the transistors'; the sign-off run gave the same figures at tt, sf_hot and ff_cold, and no figure at ss_cold and ss_hot, where the column run's sense enable was then too short for the latch. Its split at sense enable was 1586.9 mV at tt. The `model` bench also runs ten fixed-seed mismatch samples of the sense amplifier and senses at the offset's mean plus three sigma (22.9 to 24.4 mV across the locked corners), and it takes the latch window from the `latch_timing` deck at the corner, which is the schematic latches' window and narrower than the drawn macro's (see Timing). A few values are constants, each named in `benches/model.py` with its reason: the gate loads of the other seven bits in the column run, estimated from the leaves; the 0.2 ns window on which the bit is timed when the control path senses earlier; the ten offset seeds; and the 20 ns cycle. The logic benches run the model with its default offset of 40 mV and window of 0.35 and 0.05 ns. The model does not time writes against the write pulse, so it cannot show a write failure. `make -j5 march`, a hand run outside CI, is a check of addressing and modes on the model, not evidence at the corner, since the model's splits stay far above its offset: March C- over every word in both modes and two backgrounds with unequal rows A and B through entry and exit gave 0 failures at all five corners' parameters, and its directed checks of the link and pair-write rules passed.
+`model/purl_pair_model.sv` is a real-number SystemVerilog model of the macro for timing budgets and logic benches. A read raises its wordline after `WORDLINE_NS`, the bitline split grows as the cell current over the bitline capacitance and stops at the supply, the latch resolves at `SENSE_ENABLE_NS` if the split exceeds the offset, and Q follows after the output delay of its edge plus a regeneration term. The model marks both cells of a pair column unknown when LINK is high over unequal rows or a write raises both wordlines over them, and loses every word when an input moves inside the latch window. The `model` bench takes every parameter at the corner from block runs (the control path in the whole extracted macro, one extracted bit tile with the other bits' drawn wiring) and compares the model's read access with the macro's. In the sign-off run the model's access came within 8.6% (ss_cold) to 12.2% (ff_cold) of the transistors' at the five locked corners, and its split at sense enable was 1585.9 mV at tt. The `model` bench also runs ten fixed-seed mismatch samples of the sense amplifier and senses at the offset's mean plus three sigma (22.9 to 24.4 mV across the locked corners), and it takes the latch window from the `latch_timing` deck at the corner, which is the schematic latches' window and narrower than the drawn macro's (see Timing). A few values are constants, each named in `benches/model.py` with its reason: the gate loads of the other seven bits in the column run, estimated from the leaves; the 0.2 ns window on which the bit is timed when the control path senses earlier; the ten offset seeds; and the 20 ns cycle. The logic benches run the model with its default offset of 40 mV and window of 0.35 and 0.05 ns. The model does not time writes against the write pulse, so it cannot show a write failure. `make -j5 march`, a hand run outside CI, is a check of addressing and modes on the model, not evidence at the corner, since the model's splits stay far above its offset: March C- over every word in both modes and two backgrounds with unequal rows A and B through entry and exit gave 0 failures at all five corners' parameters, and its directed checks of the link and pair-write rules passed.
 
 ## Layout
 
